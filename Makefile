@@ -1,0 +1,69 @@
+# tareperiod: build and test.
+#   make schematics xschem/src/<cell>.py (device tables) -> xschem/<cell>.sch, .sym (committed)
+#   make netlists   xschem leaf cells -> build/netlist/<cell>.spice
+#   make cosim      tp_ctrl for ngspice's d_cosim (Icarus) -> build/tb/tp_ctrl_cosim.vvp
+#   make logic      the conversion-control bench (prints failures = N)
+#   make kat        known-answer tests of the measurement code (pytest)
+#   make run        one 4-period conversion at 27 C on transistors: code, period, temperature
+#   make test       what CI runs: all of the above, then the sign-off and its pending list
+
+SHELL       := /bin/bash
+PDK_ROOT    ?= /opt/pdk
+export PDK_ROOT
+export PDK  := ihp-sg13g2
+export TMPDIR ?= /tmp
+PYTHON      ?= python3
+
+CELLS       := tp_ptat tp_opamp tp_mirror tp_thresh tp_comp tp_startup tp_lvl
+NETLISTS    := $(CELLS:%=build/netlist/%.spice)
+XSCHEM      := xschem -n -s -q -x --rcfile xschemrc
+
+.PHONY: all schematics netlists cosim logic kat run test signoff pending clean
+
+all: netlists cosim
+
+# The schematics are generated from their device tables and committed; tests/test_schematics.py
+# checks that the committed ones are what the tables give.
+schematics:
+	$(PYTHON) tools/schgen.py $(CELLS:%=xschem/src/%.py)
+
+netlists: $(NETLISTS)
+
+# xschem needs a ~/.xschem folder, or some runs exit 1 with no netlist (kit notes).
+build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
+	@mkdir -p $(@D) $(HOME)/.xschem
+	cd xschem && $(XSCHEM) -o $(CURDIR)/$(@D) -N $*.spice $*.sch
+	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+	@if grep -qE '\bnet[0-9]+\b' $@; then echo "$@: unlabelled net (xschem's netN) in $*"; exit 1; fi
+
+cosim: build/tb/tp_ctrl_cosim.vvp
+
+build/tb/tp_ctrl_cosim.vvp: rtl/tp_ctrl.sv tb/tp_ctrl_cosim.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+build/tb/tp_ctrl_tb.vvp: rtl/tp_ctrl.sv tb/tp_ctrl_tb.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+logic: build/tb/tp_ctrl_tb.vvp
+	vvp -n $<
+
+kat:
+	$(PYTHON) -m pytest -q tests
+
+run: netlists cosim
+	$(PYTHON) tools/readout.py
+
+signoff: netlists cosim
+	signoff run signoff/tareperiod.toml
+
+pending:
+	@echo "---- signoff/pending: open items ----"
+	@cat signoff/pending
+
+test: netlists cosim kat
+	signoff run signoff/tareperiod.toml; rc=$$?; $(MAKE) -s pending; exit $$rc
+
+clean:
+	rm -rf build

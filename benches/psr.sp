@@ -1,0 +1,83 @@
+* psr: the period's shift over the supply range (specification, supply_shift). The period at
+* VDD = 3.0, 3.3 and 3.6 V at the corner's process and temperature, and at the corner's VDD at
+* its temperature -2 C and +2 C for the local slope. tools/period.py gives
+*   shift_c = (largest - smallest period) / middle period / |d ln T / d theta|
+* a magnitude whatever the sign of the shift (second review, case 1). Each run starts from a
+* dead supply (uic) and is long enough for start-up and the 6 periods measured at its end.
+.param vs=3.3
+Vdd   vdd   0 pwl(0 0 1u {vs})
+Vcore vcore 0 {vdd_core}
+Ven   en_lv 0 pwl(0 0 2u 0 2.01u {vdd_core})
+Xdut  vdd 0 vcore en_lv osc_lv tareperiod
+Cosc  osc_lv 0 10f
+* the corner's supply and temperature, as numbers for the control section
+Vpar  par 0 {vdd}
+Rpar  par 0 1meg
+.include $ROOT/netlist/tp_core.spice
+.include $ROOT/netlist/tareperiod.spice
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+* a 2 ns transient from zero (no operating point: the powered-down sensor has none, its npn
+* units being at zero current) sets the instances' temperature
+tran 1n 2n 0 1n uic
+let vsup = @vpar[dc]
+let theta = @rpar[temp]
+* run length: start-up (<= 20 us) and 8 periods; the period is ~6.2 us cold, ~0.85 us hot
+let tstop = 60u
+if theta < 0
+  let tstop = 80u
+end
+if theta > 100
+  let tstop = 30u
+end
+let tminus = theta - 2
+let tplus = theta + 2
+set vsup = $&vsup
+set theta = $&theta
+set tminus = $&tminus
+set tplus = $&tplus
+set tstop = $&tstop
+echo "tstop_s = $tstop"
+destroy all
+
+alterparam vs = 3.0
+reset
+tran 1n $tstop 0 2n uic
+let up = v(xdut.up)
+wrdata psr_v3.0.txt up
+destroy all
+
+alterparam vs = 3.3
+reset
+tran 1n $tstop 0 2n uic
+let up = v(xdut.up)
+wrdata psr_v3.3.txt up
+destroy all
+
+alterparam vs = 3.6
+reset
+tran 1n $tstop 0 2n uic
+let up = v(xdut.up)
+wrdata psr_v3.6.txt up
+destroy all
+
+* the local slope, at the corner's own supply
+alterparam vs = $vsup
+reset
+option temp = $tminus
+tran 1n $tstop 0 2n uic
+let up = v(xdut.up)
+wrdata psr_tminus.txt up
+destroy all
+
+reset
+option temp = $tplus
+tran 1n $tstop 0 2n uic
+let up = v(xdut.up)
+wrdata psr_tplus.txt up
+destroy all
+option temp = $theta
+.endc
+.end

@@ -1,0 +1,480 @@
+#!/usr/bin/env python3
+"""period.py: period measurement for tareperiod's oscillating benches.
+
+A bench deck writes its waveforms with ngspice's wrdata (wr_singlescale, wr_vecnames): a header
+line of vector names, then one row a time point. This module reads such a file strictly,
+finds the crossings of a signal by linear interpolation, checks them, and turns them into
+periods. Whatever it cannot trust is refused with WaveformError and, from the command line, a
+non-zero exit and no figure:
+
+- a garbled or truncated file: a missing header, a row of the wrong length, a field that is not
+  a number, a NaN, time that does not rise, or a file that ends before the deck's stop time;
+- a dead waveform: fewer rising edges than the measurement needs;
+- edges that do not alternate rising, falling, rising (an edge swapped);
+- a glitch or a doubled period: a period more than `tol` away from the median of its run.
+
+The bench subcommands (startup, restart, loop, psr, supply, conv4) turn those periods and the
+deck's own prints into the figures that the sign-off reads, printed as "name = value". Each
+reads the files that its deck wrote in $SIGNOFF_DIR.
+"""
+
+from __future__ import annotations
+
+import argparse
+import math
+import os
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+# The PTAT current I0 expected at each corner (architecture, section 3) and the band that a
+# final I0 must lie in for a start-up or a loop figure to count (design review DR-6, DR-9).
+I0_TARGET_UA = {"tt": 1.0, "slow": 0.54, "fast": 2.24}
+I0_BAND = 0.25  # +-25 %: rhigh's own spread; a dead core (I0 ~ 0) or a wrong state is far out
+
+# Glitch and doubled-period rule: every steady period within 5 % of the median of its run.
+# A healthy oscillator's periods differ by far less than 0.1 %.
+PERIOD_TOL = 0.05
+
+# Settled: the first full period within 1 % of the steady period (design review DR-6).
+SETTLED_TOL = 0.01
+
+
+class WaveformError(Exception):
+    """A waveform or an edge list that cannot be measured."""
+
+
+@dataclass
+class Waveform:
+    names: list[str]
+    t: list[float]
+    cols: dict[str, list[float]]
+
+    def __getitem__(self, name: str) -> list[float]:
+        if name not in self.cols:
+            raise WaveformError(f"no vector {name!r} in the waveform (it has {', '.join(self.names)})")
+        return self.cols[name]
+
+
+def read_wrdata(path: str | os.PathLike, tstop: float | None = None, scale: str = "time") -> Waveform:
+    """Reads an ngspice wrdata file written with wr_singlescale and wr_vecnames; its first
+    column is the scale (time, or frequency for a spectrum)."""
+    p = Path(path)
+    if not p.is_file():
+        raise WaveformError(f"{p}: no such waveform file")
+    text = p.read_text(errors="replace")
+    # leading '#' lines are notes (test data says which generator wrote it); ngspice writes none
+    lines = [ln for ln in text.splitlines() if ln.strip()]
+    while lines and lines[0].startswith("#"):
+        lines.pop(0)
+    if not lines:
+        raise WaveformError(f"{p}: empty waveform file")
+    names = lines[0].split()
+    if len(names) < 2 or names[0] != scale:
+        raise WaveformError(f"{p}: garbled header {lines[0][:80]!r} (expected '{scale}' and vector names)")
+    if not text.endswith("\n"):
+        raise WaveformError(f"{p}: truncated: the last line has no end")
+    t: list[float] = []
+    cols: dict[str, list[float]] = {n: [] for n in names[1:]}
+    for k, ln in enumerate(lines[1:], start=2):
+        fields = ln.split()
+        if len(fields) != len(names):
+            raise WaveformError(f"{p}:{k}: {len(fields)} fields, expected {len(names)}")
+        try:
+            row = [float(f) for f in fields]
+        except ValueError:
+            raise WaveformError(f"{p}:{k}: a field is not a number: {ln[:80]!r}") from None
+        if any(math.isnan(x) or math.isinf(x) for x in row):
+            raise WaveformError(f"{p}:{k}: NaN or infinite value")
+        if t and row[0] <= t[-1]:
+            raise WaveformError(f"{p}:{k}: time does not rise ({row[0]:.6g} after {t[-1]:.6g})")
+        t.append(row[0])
+        for n, x in zip(names[1:], row[1:]):
+            cols[n].append(x)
+    if len(t) < 2:
+        raise WaveformError(f"{p}: fewer than two time points")
+    if tstop is not None and t[-1] < tstop * (1 - 1e-6):
+        raise WaveformError(f"{p}: truncated: it ends at {t[-1]:.6g} s, before the stop time {tstop:.6g} s")
+    return Waveform(names[1:], t, cols)
+
+
+def crossings(t: list[float], v: list[float], level: float) -> list[tuple[float, int]]:
+    """Crossings of v through level, by linear interpolation: (time, +1 rising / -1 falling)."""
+    out: list[tuple[float, int]] = []
+    for i in range(1, len(t)):
+        a, b = v[i - 1] - level, v[i] - level
+        if a < 0 <= b or a >= 0 > b:
+            frac = a / (a - b)
+            out.append((t[i - 1] + frac * (t[i] - t[i - 1]), 1 if b >= 0 else -1))
+    return out
+
+
+def check_alternate(edges: list[tuple[float, int]]) -> None:
+    """Edges must rise and fall in turn, at rising times."""
+    for (ta, da), (tb, db) in zip(edges, edges[1:]):
+        if tb <= ta:
+            raise WaveformError(f"edges out of order: {tb:.6g} s after {ta:.6g} s")
+        if da == db:
+            kind = "rising" if da > 0 else "falling"
+            raise WaveformError(f"two {kind} edges in a row at {ta:.6g} s and {tb:.6g} s (an edge swapped or lost)")
+
+
+def rising_periods(edges: list[tuple[float, int]]) -> tuple[list[float], list[float]]:
+    """Rising-edge times and the periods between them."""
+    check_alternate(edges)
+    rises = [t for t, d in edges if d > 0]
+    return rises, [b - a for a, b in zip(rises, rises[1:])]
+
+
+def median(xs: list[float]) -> float:
+    s = sorted(xs)
+    n = len(s)
+    return s[n // 2] if n % 2 else 0.5 * (s[n // 2 - 1] + s[n // 2])
+
+
+def check_steady(periods: list[float], tol: float = PERIOD_TOL) -> float:
+    """Refuses a glitch or a doubled period; returns the mean period."""
+    if not periods:
+        raise WaveformError("no whole period")
+    m = median(periods)
+    for k, p in enumerate(periods):
+        if abs(p - m) > tol * m:
+            raise WaveformError(
+                f"period {k} is {p * 1e9:.4g} ns, {100 * (p / m - 1):+.1f} % from the median {m * 1e9:.4g} ns "
+                "(a glitch, a doubled period or an unsettled oscillator)")
+    return sum(periods) / len(periods)
+
+
+def steady_period(edges: list[tuple[float, int]], after: float, count: int, tol: float = PERIOD_TOL) -> float:
+    """Mean of the last `count` whole periods that begin after time `after`."""
+    rises, _ = rising_periods(edges)
+    rises = [t for t in rises if t >= after]
+    if len(rises) < count + 1:
+        raise WaveformError(f"dead or too short: {len(rises)} rising edges after {after:.6g} s, "
+                            f"{count + 1} needed")
+    rises = rises[-(count + 1):]
+    return check_steady([b - a for a, b in zip(rises, rises[1:])], tol)
+
+
+def settled_time(rises: list[float], steady: float, tol: float = SETTLED_TOL) -> float:
+    """End of the first whole period from which every period lies within tol of steady."""
+    periods = [b - a for a, b in zip(rises, rises[1:])]
+    for k in range(len(periods)):
+        if all(abs(p - steady) <= tol * steady for p in periods[k:]):
+            return rises[k + 1]
+    raise WaveformError("the oscillator never settles within "
+                        f"{100 * tol:g} % of its steady period {steady * 1e9:.4g} ns")
+
+
+def last_crossing_up(t: list[float], v: list[float], level: float, after: float) -> float:
+    """Time after which v stays at or above level (its last upward crossing)."""
+    if v[-1] < level:
+        raise WaveformError(f"the signal ends below {level:.4g}")
+    ups = [tc for tc, d in crossings(t, v, level) if d > 0 and tc >= after]
+    below = [tc for tc, d in crossings(t, v, level) if d < 0 and tc >= after]
+    if not ups:
+        if v[[i for i, x in enumerate(t) if x >= after][0]] >= level:
+            return after
+        raise WaveformError(f"the signal never crosses {level:.4g}")
+    if below and below[-1] > ups[-1]:
+        raise WaveformError("the signal ends below its level")
+    return ups[-1]
+
+
+def corner() -> str:
+    c = os.environ.get("SIGNOFF_CORNER", "")
+    if c not in I0_TARGET_UA:
+        raise WaveformError(f"unknown corner {c!r} (SIGNOFF_CORNER must be one of {', '.join(I0_TARGET_UA)})")
+    return c
+
+
+def i0_in_band(i0_ua: float, where: str) -> None:
+    c = corner()
+    lo, hi = I0_TARGET_UA[c] * (1 - I0_BAND), I0_TARGET_UA[c] * (1 + I0_BAND)
+    if not lo <= i0_ua <= hi:
+        raise WaveformError(f"{where}: I0 = {i0_ua:.4g} uA is outside the {c} band {lo:.3g}..{hi:.3g} uA "
+                            "(a dead core or a wrong operating point gives no value)")
+
+
+def log_values(run_dir: Path, names: list[str]) -> dict[str, float]:
+    """Values that the deck printed as 'name = value' in run.log (the last of each)."""
+    log = run_dir / "run.log"
+    if not log.is_file():
+        raise WaveformError(f"{log}: no run log")
+    found: dict[str, float] = {}
+    for ln in log.read_text(errors="replace").splitlines():
+        m = re.match(r"^\s*([A-Za-z_][\w]*)\s*=\s*([-+0-9.eE]+)\s*$", ln)
+        if m and m.group(1) in names:
+            found[m.group(1)] = float(m.group(2))
+    missing = [n for n in names if n not in found]
+    if missing:
+        raise WaveformError(f"{log}: the deck printed no {', '.join(missing)}")
+    return found
+
+
+# ---- bench subcommands ---------------------------------------------------------------------
+
+def run_dir() -> Path:
+    d = os.environ.get("SIGNOFF_DIR")
+    if not d:
+        raise WaveformError("SIGNOFF_DIR is not set: run this as a bench's post")
+    return Path(d)
+
+
+def i0_trace(w: Waveform) -> tuple[list[float], list[float]]:
+    """I0 in uA from V(R) and the replica resistor's current at 0.1 V (both written by the deck)."""
+    vr = w["vr"]
+    irep = w["irep"]
+    return w.t, [1e6 * v * (-i) / 0.1 for v, i in zip(vr, irep)]
+
+
+def start_figures(w: Waveform, t_en: float, vdd: float, tail: int) -> tuple[float, float, float, float, float]:
+    """t_start after enable, I0 final, t_i90, t_osc, steady period (design review DR-6)."""
+    t, i0 = i0_trace(w)
+    n_tail = max(2, len(t) // 20)
+    i0_final = sum(i0[-n_tail:]) / n_tail
+    i0_in_band(i0_final, "start-up")
+    t90 = last_crossing_up(t, i0, 0.9 * i0_final, t_en)
+    edges = [e for e in crossings(t, w["up"], vdd / 2) if e[0] >= t_en]
+    if edges and edges[0][1] > 0:
+        edges = edges[1:]  # up rising at enable is the comparator waking, not a period's start
+    if not edges:
+        raise WaveformError("no edge of up after enable: the oscillator is dead")
+    rises, _ = rising_periods(edges)
+    steady = steady_period(edges, t_en, tail)
+    t_osc = settled_time(rises, steady)
+    return max(t90, t_osc) - t_en, i0_final, t90 - t_en, t_osc - t_en, steady
+
+
+def cmd_startup(a: argparse.Namespace) -> None:
+    d = run_dir()
+    w = read_wrdata(d / "startup.txt", a.tstop)
+    t_start, i0, t90, tosc, steady = start_figures(w, a.ten, a.vdd, a.tail)
+    print(f"t_i90_us = {t90 * 1e6:.4f}")
+    print(f"t_osc_us = {tosc * 1e6:.4f}")
+    print(f"period_us = {steady * 1e6:.5f}")
+    print(f"i0_ua = {i0:.5f}")
+    print(f"t_start_us = {t_start * 1e6:.4f}")
+
+
+# VDD's operating range starts here: a ramp's start-up counts from VDD = min(3.0 V, the corner's VDD)
+VDD_MIN = 3.0
+
+
+def restart_reference(d: Path, name: str, vdd: float) -> float:
+    """The time a restart case counts from: ten_NAME, or the time a ramp reaches VDD_MIN."""
+    log = d / "run.log"
+    text = log.read_text(errors="replace") if log.is_file() else ""
+    if re.search(rf"^\s*ten_{name}\s*=", text, re.M):
+        return log_values(d, [f"ten_{name}"])[f"ten_{name}"]
+    v = log_values(d, [f"rampstart_{name}", f"ramplen_{name}"])
+    return v[f"rampstart_{name}"] + v[f"ramplen_{name}"] * min(VDD_MIN, vdd) / vdd
+
+
+def cmd_restart(a: argparse.Namespace) -> None:
+    d = run_dir()
+    worst = None
+    for name in a.case:
+        w = read_wrdata(d / f"restart_{name}.txt", None)
+        t_start, i0, *_ = start_figures(w, restart_reference(d, name, a.vdd), a.vdd, a.tail)
+        print(f"t_{name}_us = {t_start * 1e6:.4f}")
+        print(f"i0_{name}_ua = {i0:.5f}")
+        worst = t_start if worst is None else max(worst, t_start)
+    if worst is None:
+        raise WaveformError("no restart case given")
+    print(f"t_restart_us = {worst * 1e6:.4f}")
+
+
+def cmd_steady(a: argparse.Namespace) -> None:
+    w = read_wrdata(a.file, a.tstop)
+    edges = crossings(w.t, w[a.signal], a.level)
+    p = steady_period(edges, a.after, a.count)
+    print(f"period_us = {p * 1e6:.6f}")
+
+
+def steady_from(d: Path, name: str, vdd: float, after: float, count: int, tstop: float | None) -> float:
+    w = read_wrdata(d / f"{name}.txt", tstop)
+    return steady_period(crossings(w.t, w["up"], vdd / 2), after, count)
+
+
+def supply_shift_c(periods_vdd: list[float], t_minus: float, t_plus: float, dtheta: float) -> tuple[float, float]:
+    """shift_c: (largest - smallest period over the supply points) / |local slope|, in C, and the
+    slope d ln T / d theta in 1/C (second review, case 1: a magnitude, whatever the sign)."""
+    slope = (math.log(t_plus) - math.log(t_minus)) / (2 * dtheta)
+    if slope == 0:
+        raise WaveformError("the period does not change with temperature: no slope to divide by")
+    mid = periods_vdd[len(periods_vdd) // 2]
+    spread = (max(periods_vdd) - min(periods_vdd)) / mid
+    return spread / abs(slope), slope
+
+
+def cmd_psr(a: argparse.Namespace) -> None:
+    d = run_dir()
+    tstop = log_values(d, ["tstop_s"])["tstop_s"]
+    ps = []
+    for v in a.vdds:
+        p = steady_from(d, f"psr_v{v:.1f}", v, 0.0, a.count, tstop)
+        ps.append(p)
+        print(f"period_v{10 * v:.0f}_us = {p * 1e6:.6f}")  # period_v30_us: at 3.0 V
+    tm = steady_from(d, "psr_tminus", a.vdd, 0.0, a.count, tstop)
+    tp = steady_from(d, "psr_tplus", a.vdd, 0.0, a.count, tstop)
+    shift, slope = supply_shift_c(ps, tm, tp, a.dtheta)
+    print(f"slope_pct_per_c = {slope * 100:.5f}")
+    print(f"shift_pct = {100 * (max(ps) - min(ps)) / ps[len(ps) // 2]:.5f}")
+    print(f"shift_c = {shift:.5f}")
+
+
+def mean_over_periods(t: list[float], y: list[float], t0: float, t1: float) -> float:
+    """Trapezoidal mean of y between t0 and t1, interpolating at both ends."""
+    if not t[0] <= t0 < t1 <= t[-1]:
+        raise WaveformError(f"mean window {t0:.6g}..{t1:.6g} s lies outside the waveform")
+
+    def at(x: float) -> float:
+        lo, hi = 0, len(t) - 1
+        while hi - lo > 1:
+            mid = (lo + hi) // 2
+            if t[mid] <= x:
+                lo = mid
+            else:
+                hi = mid
+        f = (x - t[lo]) / (t[hi] - t[lo])
+        return y[lo] + f * (y[hi] - y[lo])
+
+    pts = [(t0, at(t0))] + [(tt, yy) for tt, yy in zip(t, y) if t0 < tt < t1] + [(t1, at(t1))]
+    area = sum(0.5 * (ya + yb) * (tb - ta) for (ta, ya), (tb, yb) in zip(pts, pts[1:]))
+    return area / (t1 - t0)
+
+
+def cmd_supply(a: argparse.Namespace) -> None:
+    d = run_dir()
+    w = read_wrdata(d / "supply.txt", a.tstop)
+    edges = [e for e in crossings(w.t, w["up"], a.vdd / 2) if a.after <= e[0] <= a.toff]
+    rises, periods = rising_periods(edges)
+    if len(periods) < a.count:
+        raise WaveformError(f"only {len(periods)} whole periods while enabled, {a.count} needed")
+    check_steady(periods[-a.count:])
+    t0, t1 = rises[-(a.count + 1)], rises[-1]
+    idd = [-x for x in w["idd"]]
+    icore = [-x for x in w["icore"]]
+    print(f"idd_on_ua = {1e6 * mean_over_periods(w.t, idd, t0, t1):.4f}")
+    print(f"icore_on_ua = {1e6 * mean_over_periods(w.t, icore, t0, t1):.4f}")
+    off1 = mean_over_periods(w.t, idd, a.off1, a.off1 + a.window)
+    off2 = mean_over_periods(w.t, idd, a.off2, a.off2 + a.window)
+    print(f"idd_off_core_on_ua = {1e6 * off1:.6f}")
+    print(f"idd_off_core_off_ua = {1e6 * off2:.6f}")
+    print(f"idd_off_ua = {1e6 * max(off1, off2):.6f}")
+
+
+def cmd_conv4(a: argparse.Namespace) -> None:
+    d = run_dir()
+    w = read_wrdata(d / "conv4.txt", a.tstop)
+    vals = log_values(d, ["code", "done_seen", "err"])
+    if vals["done_seen"] != 1:
+        raise WaveformError("the conversion control never signalled done")
+    if vals["err"] != 0:
+        raise WaveformError("the conversion ended with err = 1")
+    # The control counted from the osc_lv edge that started COUNT to the one that ended it: the
+    # last rising edge of osc_lv before COUNT began, and the last before it ended (each is seen
+    # through the synchroniser 2 to 3 clocks late, far less than a period).
+    cnt = [e for e in crossings(w.t, w["cnt"], a.vcore / 2)]
+    starts = [t for t, dirn in cnt if dirn > 0]
+    ends = [t for t, dirn in cnt if dirn < 0]
+    if len(starts) != 1 or len(ends) != 1 or ends[0] <= starts[0]:
+        raise WaveformError(f"expected one COUNT window, found {len(starts)} starts and {len(ends)} ends")
+    edges = crossings(w.t, w["osc"], a.vcore / 2)
+    rises, _ = rising_periods(edges[1:] if edges and edges[0][1] < 0 else edges)
+    before_start = [t for t in rises if t < starts[0]]
+    inside = [t for t in rises if starts[0] <= t < ends[0]]
+    before_end = [t for t in rises if t < ends[0]]
+    if not before_start:
+        raise WaveformError("no osc_lv edge before COUNT began")
+    r0, r4 = before_start[-1], before_end[-1]
+    counted = [r0] + inside
+    if len(counted) != 5:
+        raise WaveformError(f"{len(counted) - 1} periods inside the COUNT window, expected 4")
+    check_steady([b - a for a, b in zip(counted, counted[1:])])
+    expect = (r4 - r0) / a.tclk
+    print(f"period_us = {(r4 - r0) / 4 * 1e6:.5f}")
+    print(f"code_expected = {expect:.3f}")
+    print(f"code = {vals['code']:.0f}")
+    print(f"code_err_lsb = {abs(vals['code'] - expect):.3f}")
+
+
+def cmd_loop(a: argparse.Namespace) -> None:
+    """The loop bench's figures, given only at an operating point with I0 in its band (DR-9)."""
+    d = run_dir()
+    v = log_values(d, ["i0_op_ua", "pm_raw_deg", "ugf_raw_mhz", "dc_gain_db", "dc_phase_deg"])
+    i0_in_band(v["i0_op_ua"], "loop operating point")
+    if abs(v["dc_phase_deg"]) > 30:
+        raise WaveformError(f"loop gain phase {v['dc_phase_deg']:.1f} deg at 10 Hz: not a negative-feedback loop")
+    print(f"i0_ua = {v['i0_op_ua']:.5f}")
+    print(f"ugf_mhz = {v['ugf_raw_mhz']:.5f}")
+    print(f"pm_deg = {v['pm_raw_deg']:.3f}")
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    sub = ap.add_subparsers(dest="cmd", required=True)
+
+    s = sub.add_parser("steady", help="steady period of one waveform file")
+    s.add_argument("file")
+    s.add_argument("--signal", default="up")
+    s.add_argument("--level", type=float, required=True)
+    s.add_argument("--after", type=float, default=0.0)
+    s.add_argument("--count", type=int, default=4)
+    s.add_argument("--tstop", type=float)
+    s.set_defaults(fn=cmd_steady)
+
+    s = sub.add_parser("startup", help="startup bench: t_start_us, i0_ua")
+    s.add_argument("--ten", type=float, required=True, help="time en_lv rises, s")
+    s.add_argument("--vdd", type=float, required=True)
+    s.add_argument("--tstop", type=float, required=True)
+    s.add_argument("--tail", type=int, default=3, help="periods that make the steady period")
+    s.set_defaults(fn=cmd_startup)
+
+    s = sub.add_parser("restart", help="restart bench: t_restart_us, the worst case")
+    s.add_argument("--vdd", type=float, required=True)
+    s.add_argument("--tail", type=int, default=3)
+    s.add_argument("case", nargs="+", help="NAME: the deck wrote restart_NAME.txt and printed ten_NAME, "
+                   "or rampstart_NAME and ramplen_NAME for a VDD ramp")
+    s.set_defaults(fn=cmd_restart)
+
+    s = sub.add_parser("psr", help="psr bench: shift_c")
+    s.add_argument("--vdd", type=float, required=True, help="the corner's supply")
+    s.add_argument("--vdds", type=float, nargs="+", default=[3.0, 3.3, 3.6])
+    s.add_argument("--dtheta", type=float, default=2.0)
+    s.add_argument("--count", type=int, default=6, help="periods at the end of each run")
+    s.set_defaults(fn=cmd_psr)
+
+    s = sub.add_parser("supply", help="supply bench: idd_on_ua, idd_off_ua")
+    s.add_argument("--vdd", type=float, required=True)
+    s.add_argument("--after", type=float, required=True, help="start of the enabled window, s")
+    s.add_argument("--toff", type=float, required=True, help="time en_lv falls, s")
+    s.add_argument("--count", type=int, default=3)
+    s.add_argument("--off1", type=float, required=True, help="start of the off window, VDD_CORE on")
+    s.add_argument("--off2", type=float, required=True, help="start of the off window, VDD_CORE at 0 V")
+    s.add_argument("--window", type=float, default=1e-6)
+    s.add_argument("--tstop", type=float, required=True)
+    s.set_defaults(fn=cmd_supply)
+
+    s = sub.add_parser("loop", help="loop bench: pm_deg, ugf_mhz, i0_ua, at an operating point in band")
+    s.set_defaults(fn=cmd_loop)
+
+    s = sub.add_parser("conv4", help="conv4 bench: code against the waveform's 4 periods")
+    s.add_argument("--vcore", type=float, required=True)
+    s.add_argument("--tclk", type=float, default=31.25e-9)
+    s.add_argument("--tstop", type=float, required=True)
+    s.set_defaults(fn=cmd_conv4)
+
+    a = ap.parse_args(argv)
+    try:
+        a.fn(a)
+    except WaveformError as e:
+        print(f"period.py: {e}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,48 @@
+#!/usr/bin/env python3
+"""readout.py: `make run`. One 4-period conversion at 27 C on transistors (the conv4 bench at the
+tt corner: tareperiod's schematic with tp_ctrl in ngspice's d_cosim), then the code, the period
+and the temperature it reads.
+
+The temperature is a first-cut reading without trim or curve (those come with the model and
+tools/curve.py): theta = 27 C + ln(T / T_NOM) / SLOPE_NOM, with the nominal period and slope at
+27 C of the typical corner from the psr bench of the sign-off run that the README names.
+"""
+
+from __future__ import annotations
+
+import math
+import re
+import subprocess
+import sys
+
+T_NOM_US = 2.7528       # psr bench, tt, 3.3 V (period_v33_us)
+SLOPE_NOM = -0.0075882  # psr bench, tt: d ln T / d theta, 1/C
+TCLK_US = 0.03125
+N = 4
+
+
+def main() -> int:
+    cmd = ["signoff", "sim", "signoff/tareperiod.toml", "conv4", "--corner", "tt", "--out", "build/run"]
+    print("running:", " ".join(cmd), flush=True)
+    r = subprocess.run(cmd, capture_output=True, text=True)
+    out = r.stdout + r.stderr
+    m_code = re.search(r"\bcode=([0-9.]+)", out)
+    m_per = re.search(r"\bperiod_us=([0-9.]+)", out)
+    m_err = re.search(r"\bcode_err_lsb=([0-9.]+)", out)
+    if r.returncode != 0 or not (m_code and m_per and m_err):
+        print(out)
+        print("make run: the conversion gave no code")
+        return 1
+    code = int(float(m_code.group(1)))
+    t_code = code * TCLK_US / N
+    theta = 27.0 + math.log(t_code / T_NOM_US) / SLOPE_NOM
+    lsb_c = 1.0 / (N * T_NOM_US / TCLK_US * abs(SLOPE_NOM))
+    print(f"code            {code}  (4 periods of a 32 MHz clock)")
+    print(f"period          {float(m_per.group(1)):.4f} us on the waveform; {t_code:.4f} us from the code")
+    print(f"code error      {float(m_err.group(1)):.3f} LSB against the waveform")
+    print(f"temperature     {theta:.1f} C (untrimmed first-cut reading; one LSB is {lsb_c:.1f} C at 4 periods)")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,54 @@
+# Design failures
+
+Each failure met while designing tareperiod: what failed, its cause, its fix. Figures are from
+the block benches named in each entry or from the sign-off run that the README names.
+
+## tp_ptat and tp_opamp (the PTAT core)
+
+1. **I0 0.937 uA at tt with R sized from the symbol's formula.** Cause: the kit's rhigh model
+   gives 9.5 % more than the xschem symbol's value expression, and the simulated delta-Vbe is
+   79.4 mV (nf > 1), not UT ln 20 = 77.5 mV. Fix: R sized by simulation, l = 24.4 um
+   (79.4 kohm), I0 = 1.00 uA at tt.
+2. **The core's operating point settled at zero current (slow) or did not converge (tt); the
+   first .op at slow stopped on the HBT self-heating model (NaN).** Cause: a self-biased core has
+   a zero-current solution (design review DR-9), and npn13G2's self-heating stalls at near-zero
+   current and cold. Fix: loop benches carry the start-up injector, so the zero-current state is
+   no solution; the loop bench holds I0 in its band or gives no value.
+3. **Transient stopped at slow (-40 C) on 10-30 ns EN edges** ('temperature limiting function
+   received NaN', timestep too small in a Q2 unit). Cause: npn13G2 self-heating at zero current
+   and cold. Fix: the final sizes pass with 10 ns edges at every corner; the kit notes' advice
+   (gear, reltol 1e-4) is the sign-off's spice option.
+4. **The injector let go before the core ran (1.3 us lost).** Cause: a pull-down gated by EN
+   (four 0.45u/100u in series) lifted the sense node to 1.2 V through its channel charge on the
+   EN edge. Fix: one 0.45u/100u pull-down with its gate on pc, which has no edge at enable and is
+   strong while the core is dead.
+5. **I0 overshot to 6x and collapsed to 0.03 uA; start-up 5.5 us at slow.** Cause: a cascoded
+   sense copy waited for pc, so the injector pulled pg to about 1 V. Fix: an uncascoded sense copy.
+6. **Start-up 4-8 us at slow.** Cause: Cc = 0.49 pF slewed slowly at low I0. Fix: Cc = 96 fF
+   with a 296 kohm nulling resistor; phase margin stays 63-64 deg, start-up 2.7 us (core alone).
+7. **Phase margin 55-62 deg with tail 2 I0 and load 1 I0.** Cause: the output pole at 1 uA into
+   a 1.35 pF pg load. Fix: tail 1 I0, second-stage load 2 I0, M5 at 2 I0.
+8. **na and nb floated to -0.28 V in power-down.** Cause: the opamp's tail falling at power-down
+   couples through the input pair, leaving the diode-connected npn reverse-biased. Fix: MNa and
+   MNb hold both nodes at VSS while EN is low.
+9. **The first supply-shift run of the core showed -0.16 % (tt) and +2.1 % (slow).** Cause: the
+   default reltol (1e-3) leaves about 1 nA of KCL error in a 1 uA core. Fix: the core's PSR check
+   at reltol 1e-7 gives 0.007 %; the psr bench sets a tight reltol too.
+
+## tp_comp (the comparator)
+
+10. **td 25-30 ns at fast, and the high trip point moved 6 mV between 3.0 and 3.6 V.** Cause: one
+    high-gain node after a diode-loaded stage, whose current balance moved with VDD through
+    channel-length modulation, Miller capacitance on the gain stage, and a slow edge into an
+    inverter whose threshold follows VDD. Fix: cascoded copies into two high-gain nodes, r
+    referred to VSS and u referred to VDD, driving a push-pull stage; the only rail-to-rail node
+    is driven hard.
+11. **The cross-coupled loads lagged vc by 7 ns.** Cause: large node capacitance (alpha 0.8, L 1
+    um) and a deeply-off side to recover. Fix: 1u/0.5u devices and alpha = 0.75.
+12. **The u clamp did not clamp** (0.3u/4u let u fall to 0.2 V, so its swing followed VDD). Fix:
+    0.3u/1u.
+
+## tp_lvl (the level shifters)
+
+13. **EN rose to 1.7 V during a 1 us VDD ramp with VDD_CORE at 0 V** (design review DR-8). Cause:
+    the weak pull-up on the shifter's node lags VDD. Fix: a 24 fF cap_cmim from that node to VDD.
