@@ -13,6 +13,7 @@ export PDK_ROOT
 export PDK  := ihp-sg13g2
 export TMPDIR ?= /tmp
 PYTHON      ?= python3
+NPROC       := $(shell nproc)
 
 CELLS       := tp_ptat tp_opamp tp_mirror tp_thresh tp_comp tp_startup tp_lvl
 NETLISTS    := $(CELLS:%=build/netlist/%.spice)
@@ -56,14 +57,14 @@ run: netlists cosim
 	$(PYTHON) tools/readout.py
 
 signoff: netlists cosim
-	signoff run signoff/tareperiod.toml
+	signoff run -j $(NPROC) signoff/tareperiod.toml
 
 pending:
 	@echo "---- signoff/pending: open items ----"
 	@cat signoff/pending
 
 test: netlists cosim kat
-	signoff run signoff/tareperiod.toml; rc=$$?; $(MAKE) -s pending; exit $$rc
+	signoff run -j $(NPROC) signoff/tareperiod.toml; rc=$$?; $(MAKE) -s pending; exit $$rc
 
 clean:
 	rm -rf build

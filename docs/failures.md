@@ -52,3 +52,48 @@ the block benches named in each entry or from the sign-off run that the README n
 
 13. **EN rose to 1.7 V during a 1 us VDD ramp with VDD_CORE at 0 V** (design review DR-8). Cause:
     the weak pull-up on the shifter's node lags VDD. Fix: a 24 fF cap_cmim from that node to VDD.
+
+## tp_mirror and tp_thresh
+
+14. **A PMOS dump switch into a Vbe-level dump could not pull its node below |Vtp|** (body effect
+    with the n-well on VDD): the node sat at 1.42 V at 3.0 V and 1.55 V at 3.6 V, a level that
+    follows VDD. Fix: dump nodes near 2 Vbe, the switches' n-wells on the dump node.
+15. **Two NMOS steering switches on complementary gates overlapped at the VH edge** and joined vc
+    to the dump (-0.021 % of T at tt). Cause: NMOS thresholds follow the terminal voltages. Fix:
+    switch pairs of opposite type (two PMOS on complementary gates at the source, an NMOS and a
+    PMOS on one gate at the sink), so break-before-make holds by construction.
+16. **A two-npn lift in the sink's input put its node at 1.9 V at fast, 3.0 V**, above the PTAT
+    copy's compliance (pc is VDD - 2.6 V at fast), so the cascode went triode and the sink moved
+    0.11 % with VDD. Fix: the follower's gate from a weak, uncascoded quarter copy stacked on dp.
+17. **Without a dummy on vc the period moved +0.053 % at fast** between 3.0 and 3.6 V, from the
+    VDD-dependent channel and overlap charge of the vc switches. Fix: MNdm, 0.3u on up (+0.004 %;
+    0.6u overshoots to -0.045 %).
+
+## The whole sensor
+
+18. **The powered-down sensor has no operating point**: ngspice's .op with en_lv low stopped on
+    npn13G2's self-heating model ('temperature limiting function received NaN') and then failed
+    every stepping method. Cause: every npn unit is at zero current. Fix: the transient benches
+    start from every node at 0 V (uic) with the supplies ramping, which is also the unpowered
+    start the specification asks for; the loop and noise benches take their operating point with
+    the sensor enabled.
+19. **'Timestep too small' at a comparator edge** (an npn13G2 unit in tp_thresh or tp_ptat, at
+    fast and in the 1 ms VDD ramp), with the sizes unchanged. Cause: with the default truncation
+    tolerance the step before a comparator edge grew to the 5 ns maximum and the Newton iteration
+    at the edge did not converge; turning off self-heating or more iterations did not help, a
+    1 ns maximum step did. Fix: trtol = 1 in the sign-off's spice options (a tighter local-error
+    limit, so the step shrinks before each edge); the 1 ms ramp then runs in 6.5 minutes.
+20. **The PTAT loop relaxed at slow and 3.6 V: pg swung 0.25 V with a ~0.75 us period and the
+    oscillator's periods alternated 6.51 / 6.78 us** (the psr bench gave 4.4 C). The loop's small
+    signal was stable there (63 deg). Cause: tp_startup's pull-down has its gate on pc, which is
+    VDD - 1.5 V at slow, so its current grows with VDD; at 3.6 V it came near the one-unit sense
+    copy and the injector fired every cycle. Fix: a two-unit sense copy (2 I0); the psr bench then
+    gives 0.016 C at slow. A first fix that compared the sense copy with a mirrored fraction of
+    another copy of the same pg failed: both follow the core's current, so the ratio can never
+    see its level, the injector let go at once and start-up took 24 us at slow.
+21. **d_cosim read the control's vectors backwards.** Cause: d_cosim hands a vector port over
+    leftmost bit first. Fix: the wrapper declares its vectors ascending ([0:4], [0:20]), so index
+    0 is the first node of the instance's list.
+22. **The control's outputs were undefined for the first nanoseconds of conv4.** Cause: rst_n was
+    low from time 0, so Icarus saw no falling edge and the asynchronous reset never acted. Fix:
+    the bench releases rst_n high, drives it low at 10 ns and high again at 100 ns.
