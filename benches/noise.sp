@@ -3,13 +3,15 @@
 *   thresholds - tp_thresh's vh and vl;
 *   current    - tp_mirror's source (up = 1) and sink (up = 0) currents into vc held mid-ramp
 *                at (vh + vl)/2, read as voltages through 1-ohm current-controlled sources;
-*   comparator - tp_comp at its trip point (first-stage outputs a and b balanced), noise at
-*                v(a, b) referred to its input vc.
-* Two short transients of the whole tareperiod at the corner's temperature -2 C and +2 C give
-* the period and its slope. tools/noise_est.py turns the spectra into the period jitter of a
-* 64-period conversion (crossing noise over the ramp, adding as a random walk; the current's
-* noise averaged over the conversion) and the 32 MHz count's quantisation, in quadrature.
-* Every figure it prints is an estimate and says so.
+*   comparator - tp_comp with both threshold inputs on one noiseless reference at vh's level
+*                and its input 2 mV below it, inside its first stage's linear range: the noise
+*                at v(a, b) referred to its input vc.
+* The period and its slope come from the first-order period equation at this operating point,
+* T = 2 CT Vsw / I0, with CT from a replica of tp_mirror's capacitor and Vsw, I0 at the corner's
+* temperature -2 C and +2 C (no transient: the comparator's delays and Ceff's extras are left
+* out, so T reads some 4 % short). tools/noise_est.py turns the spectra into the period jitter
+* of a 64-period conversion and the 32 MHz count's quantisation, in quadrature. Every figure it
+* prints is an estimate and says so.
 Vdd   vdd   0 {vdd}
 Vcore vcore 0 {vdd_core}
 Ven   en_lv 0 {vdd_core}
@@ -32,54 +34,30 @@ Hid   nid 0 Vid 1
 Vref  vref 0 dc 1.3
 Vin   vcin 0 dc 1 ac 1
 Xcmp  vdd 0 EN ENB pg pc vcin vref vref upc upbc tp_comp
-* the whole sensor for the period and its slope
-* (enabled at the operating point too: a powered-down sensor has no operating point, its npn
-* units being at zero current; the transients start from every node at 0 V)
-Vdd2  vdd2 0 {vdd}
-Ven2  en2  0 {vdd_core}
-Xdut  vdd2 0 vcore en2 osc_lv tareperiod
-Cosc  osc_lv 0 10f
-Vpar  par 0 {vdd}
+* replica of tp_mirror's timing capacitor (same cap_cmim geometry): its AC current gives CT at
+* this corner
+Vcr   crep 0 dc 0 ac 1
+* the corner's temperature, as a number for the control section
 Rpar  par 0 1meg
+Vpar  par 0 {vdd}
+Xcrep crep 0 cap_cmim w=36.5e-6 l=36.5e-6 m=1
 .include $ROOT/netlist/tp_core.spice
-.include $ROOT/netlist/tareperiod.spice
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
-let theta = @rpar[temp]
-let tstop = 60u
-if theta < 0
-  let tstop = 80u
-end
-if theta > 100
-  let tstop = 30u
-end
 let vswing = v(vh) - v(vl)
 let i0_ua = 1e6 * i(vis)
 echo "vswing_v = $&vswing"
 echo "i0_src_ua = $&i0_ua"
-let tminus = theta - 2
-let tplus = theta + 2
-set theta = $&theta
-set tminus = $&tminus
-set tplus = $&tplus
-set tstop = $&tstop
-echo "tstop_s = $tstop"
-
-* the comparator's trip point: the input where its first stage balances, with the reference at
-* vh. Each noise run leaves its spectra in the plots noise1, noise3, ... (even ones: totals)
 let vhv = v(vh)
+* the comparator 2 mV below its reference at vh's level
+let vin0 = vhv - 0.002
 alter vref dc = vhv
-let vlo = vhv - 0.05
-let vhi = vhv + 0.05
-dc vin $&vlo $&vhi 0.1m
-let dab = v(xcmp.a) - v(xcmp.b)
-meas dc vtrip when dab=0 cross=1
-alter vin dc = vtrip
-echo "vtrip_v = $&vtrip"
+alter vin dc = vin0
 
+* Each noise run leaves its spectra in the plots noise1, noise3, ... (even ones: totals)
 noise v(vh) vin dec 20 1 1g
 setplot noise1
 wrdata noise_vh.txt onoise_spectrum
@@ -98,20 +76,28 @@ wrdata noise_cmp.txt inoise_spectrum onoise_spectrum
 ac dec 20 1 1g
 let gab = mag(v(xcmp.a) - v(xcmp.b))
 wrdata gain_cmp.txt gab
+let ct_pf = 1e12 * mag(i(vcr)[120]) / (2 * pi * frequency[120])
+echo "ct_pf = $&ct_pf"
 
-* period and slope: the whole sensor at theta -2 C and +2 C (the comparator fixture's input
-* well away from its trip point, so that it rests in the transients)
-alter vin dc = 0
+* the swing and the current at the corner's temperature -2 C and +2 C
+let theta = @rpar[temp]
+let tminus = theta - 2
+let tplus = theta + 2
+set theta = $&theta
+set tminus = $&tminus
+set tplus = $&tplus
 option temp = $tminus
-tran 1n $tstop 0 2n uic
-let up = v(xdut.up)
-wrdata noise_tminus.txt up
-destroy all
+op
+let vsw_minus_v = v(vh) - v(vl)
+let i0_minus_ua = 1e6 * i(vis)
+echo "vsw_minus_v = $&vsw_minus_v"
+echo "i0_minus_ua = $&i0_minus_ua"
 option temp = $tplus
-tran 1n $tstop 0 2n uic
-let up = v(xdut.up)
-wrdata noise_tplus.txt up
-destroy all
+op
+let vsw_plus_v = v(vh) - v(vl)
+let i0_plus_ua = 1e6 * i(vis)
+echo "vsw_plus_v = $&vsw_plus_v"
+echo "i0_plus_ua = $&i0_plus_ua"
 option temp = $theta
 .endc
 .end

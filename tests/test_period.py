@@ -5,6 +5,7 @@ file, which must fail). The data in tests/data is written by tests/gen_waveforms
 from __future__ import annotations
 
 import math
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -204,3 +205,71 @@ def test_mean_over_periods_of_a_known_current():
     y = [0.0, 2.0, 0.0, 2.0, 0.0]  # triangle: mean 1 over whole periods
     assert period.mean_over_periods(t, y, 0.0, 4.0) == pytest.approx(1.0)
     assert period.mean_over_periods(t, y, 0.5, 2.5) == pytest.approx(1.0)
+
+
+# ---- the startup post on whole waveforms (design review DR-6) -------------------------------
+
+def write_startup(path: Path, t_end: float, i0_final_ua: float, period_s: float | None) -> None:
+    """A start-up waveform: I0 ramps to its final value by 2 us after enable at 5 us; up
+    oscillates with the given period from 6 us, or stays low (None)."""
+    rows = []
+    n = 4000
+    for k in range(n + 1):
+        t = t_end * k / n
+        i0 = i0_final_ua * min(1.0, max(0.0, (t - 5e-6) / 2e-6))
+        up = 0.0
+        if period_s and t >= 6e-6:
+            up = 3.3 if ((t - 6e-6) % period_s) < period_s / 2 else 0.0
+        # V(R) and the replica's current at 0.1 V across 77.4 kohm: I0 = V(R) * (-irep) / 0.1
+        rows.append(f" {t:.12e} {up:.6e} {i0 * 1e-6 * 77.4e3:.9e} {-0.1 / 77.4e3:.9e}")
+    path.write_text(" time up vr irep\n" + "\n".join(rows) + "\n")
+
+
+def run_startup(tmp_path: Path, corner: str = "tt") -> subprocess.CompletedProcess:
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_CORNER=corner)
+    return subprocess.run([sys.executable, str(ROOT / "tools" / "period.py"), "startup", "--ten", "5e-6",
+                           "--tstop", "70e-6", "--vdd", "3.3"], capture_output=True, text=True, env=env)
+
+
+def figures(out: str) -> dict[str, float]:
+    return {k.strip(): float(v) for k, v in (ln.split("=") for ln in out.splitlines() if "=" in ln and
+                                                          not ln.startswith("note"))}
+
+
+def test_startup_of_a_running_sensor(tmp_path):
+    write_startup(tmp_path / "startup.txt", 70e-6, 1.0, 2.6e-6)
+    r = run_startup(tmp_path)
+    f = figures(r.stdout)
+    assert r.returncode == 0 and f["started"] == 1
+    assert f["i0_ua"] == pytest.approx(1.0, rel=1e-6)
+    assert f["t_start_us"] < 10.0
+
+
+def test_dead_core_never_passes(tmp_path):
+    # a dead core: I0 stays at zero and up never moves; the figure is the 65 us window, a fail
+    write_startup(tmp_path / "startup.txt", 70e-6, 0.0, None)
+    r = run_startup(tmp_path)
+    f = figures(r.stdout)
+    assert r.returncode == 0 and f["started"] == 0
+    assert f["t_start_us"] == pytest.approx(65.0, rel=1e-6) and f["t_start_us"] > 20
+
+
+def test_core_without_oscillator_never_passes(tmp_path):
+    write_startup(tmp_path / "startup.txt", 70e-6, 1.0, None)
+    f = figures(run_startup(tmp_path).stdout)
+    assert f["started"] == 0 and f["t_start_us"] > 20
+
+
+def test_current_out_of_band_never_passes(tmp_path):
+    # a core in a wrong state: I0 at half its band's bottom, the oscillator running
+    write_startup(tmp_path / "startup.txt", 70e-6, 0.3, 2.6e-6)
+    f = figures(run_startup(tmp_path).stdout)
+    assert f["started"] == 0 and f["t_start_us"] > 20
+
+
+def test_a_short_window_gives_no_bound(tmp_path):
+    write_startup(tmp_path / "startup.txt", 30e-6, 0.0, None)
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_CORNER="tt")
+    r = subprocess.run([sys.executable, str(ROOT / "tools" / "period.py"), "startup", "--ten", "5e-6",
+                        "--tstop", "30e-6", "--vdd", "3.3"], capture_output=True, text=True, env=env)
+    assert r.returncode != 0 and "t_start_us" not in r.stdout

@@ -2,13 +2,15 @@
 """noise_est.py: the noise bench's post, an estimate of the resolution of one conversion.
 
 Reads what benches/noise.sp wrote in $SIGNOFF_DIR: the .noise spectra of vh, vl, the charge and
-discharge currents and the comparator's first stage, the comparator's gain, the swing, I0, and
-the whole sensor's waveforms at the corner's temperature -2 C and +2 C. It prints, for one
+discharge currents and the comparator's first stage, the comparator's gain, and the swing, I0
+and CT, the swing and I0 also at the corner's temperature -2 C and +2 C. The period and its
+slope come from the first-order period equation T = 2 CT Vsw / I0 (the comparator's delays and
+Ceff's extras left out: T reads some 4 % short). It prints, for one
 conversion of N = 64 periods (design review DR-5; architecture, section 4, resolution):
 
 - noise_c:  3 sigma of the period noise, in C. Crossing noise (vh, vl and the comparator's
             input-referred noise, each seen through the comparator's own bandwidth) over the
-            ramp slope s = 2 Vsw / T: each period ends on one crossing of vh and one of vl, and
+            ramp slope s = I0 / CT: each period ends on one crossing of vh and one of vl, and
             a crossing error moves every later edge, so N periods add as a random walk. For a
             noise spectrum S(f) the time error of N periods has the variance
                 (4 / s^2) * integral of S(f) * (sin(pi f N T) / sin(pi f T))^2 df,
@@ -25,7 +27,6 @@ states, not a noise transient, and the printed note says so. Integration runs fr
 from __future__ import annotations
 
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -120,20 +121,22 @@ def current_variance(s_of_f, tau: float, f_top: float) -> float:
 def main() -> int:
     try:
         d = period.run_dir()
-        v = period.log_values(d, ["vswing_v", "i0_src_ua", "tstop_s"])
-        vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
-        if math.isnan(vdd):
-            raise WaveformError("SIGNOFF_VDD is not set")
-        tm = period.steady_from(d, "noise_tminus", vdd, 0.0, 6, v["tstop_s"])
-        tp = period.steady_from(d, "noise_tplus", vdd, 0.0, 6, v["tstop_s"])
+        v = period.log_values(d, ["vswing_v", "i0_src_ua", "ct_pf", "vsw_minus_v", "i0_minus_ua",
+                                  "vsw_plus_v", "i0_plus_ua"])
+        ct = 1e-12 * v["ct_pf"]
+        i0 = 1e-6 * v["i0_src_ua"]
+        if i0 <= 0 or v["vswing_v"] <= 0 or ct <= 0:
+            raise WaveformError(f"I0 {i0:.3g} A, swing {v['vswing_v']:.3g} V, CT {ct:.3g} F: not an operating sensor")
+        # the first-order period equation, T = 2 CT Vsw / I0, and its slope from theta -2 C to +2 C
+        t = 2.0 * ct * v["vswing_v"] / i0
+        tm = v["vsw_minus_v"] / v["i0_minus_ua"]
+        tp = v["vsw_plus_v"] / v["i0_plus_ua"]
+        if tm <= 0 or tp <= 0:
+            raise WaveformError("no swing or no current at the corner's temperature +-2 C")
         slope = math.log(tp / tm) / 4.0
         if slope == 0:
             raise WaveformError("the period does not change with temperature")
-        t = math.sqrt(tm * tp)
-        ramp = 2.0 * v["vswing_v"] / t
-        i0 = 1e-6 * v["i0_src_ua"]
-        if i0 <= 0 or v["vswing_v"] <= 0:
-            raise WaveformError(f"I0 {i0:.3g} A, swing {v['vswing_v']:.3g} V: not an operating sensor")
+        ramp = i0 / ct
 
         fh, svh = spectrum(d / "noise_vh.txt", "onoise_spectrum")
         _, svl = spectrum(d / "noise_vl.txt", "onoise_spectrum")

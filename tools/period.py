@@ -9,7 +9,9 @@ non-zero exit and no figure:
 
 - a garbled or truncated file: a missing header, a row of the wrong length, a field that is not
   a number, a NaN, time that does not rise, or a file that ends before the deck's stop time;
-- a dead waveform: fewer rising edges than the measurement needs;
+- a dead waveform: fewer rising edges than the measurement needs (the start-up posts report a
+  sensor that never started as the window they watched, a lower bound well above the row's
+  limit, so that a dead core can never pass and a planted fault fails the row);
 - edges that do not alternate rising, falling, rising (an edge swapped);
 - a glitch or a doubled period: a period more than `tol` away from the median of its run.
 
@@ -43,6 +45,16 @@ SETTLED_TOL = 0.01
 
 class WaveformError(Exception):
     """A waveform or an edge list that cannot be measured."""
+
+
+class NotStarted(WaveformError):
+    """A sensor that did not start within the simulated window: a dead core, I0 outside its
+    band, no oscillator edge, or an oscillator that never settles (design review DR-6)."""
+
+
+# A start that never came is reported as the window it was watched for, a lower bound, which
+# must lie well above the start-up row's 20 us limit (specification) so that it can never pass.
+MIN_WINDOW = 40e-6
 
 
 @dataclass
@@ -193,7 +205,7 @@ def i0_in_band(i0_ua: float, where: str) -> None:
     c = corner()
     lo, hi = I0_TARGET_UA[c] * (1 - I0_BAND), I0_TARGET_UA[c] * (1 + I0_BAND)
     if not lo <= i0_ua <= hi:
-        raise WaveformError(f"{where}: I0 = {i0_ua:.4g} uA is outside the {c} band {lo:.3g}..{hi:.3g} uA "
+        raise NotStarted(f"{where}: I0 = {i0_ua:.4g} uA is outside the {c} band {lo:.3g}..{hi:.3g} uA "
                             "(a dead core or a wrong operating point gives no value)")
 
 
@@ -239,18 +251,38 @@ def start_figures(w: Waveform, t_en: float, vdd: float, tail: int) -> tuple[floa
     edges = [e for e in crossings(t, w["up"], vdd / 2) if e[0] >= t_en]
     if edges and edges[0][1] > 0:
         edges = edges[1:]  # up rising at enable is the comparator waking, not a period's start
-    if not edges:
-        raise WaveformError("no edge of up after enable: the oscillator is dead")
     rises, _ = rising_periods(edges)
-    steady = steady_period(edges, t_en, tail)
-    t_osc = settled_time(rises, steady)
+    if len(rises) < tail + 1:
+        raise NotStarted(f"{len(rises)} rising edges of up after enable, {tail + 1} needed: the oscillator is dead")
+    try:
+        steady = steady_period(edges, t_en, tail)
+        t_osc = settled_time(rises, steady)
+    except WaveformError as e:
+        raise NotStarted(str(e)) from None
     return max(t90, t_osc) - t_en, i0_final, t90 - t_en, t_osc - t_en, steady
+
+
+def not_started(w: Waveform, t_en: float, why: NotStarted) -> float:
+    """The window after enable that a start was watched for: the start-up time's lower bound."""
+    window = w.t[-1] - t_en
+    if window < MIN_WINDOW:
+        raise WaveformError(f"{why}; and the window after enable is only {window * 1e6:.3g} us, "
+                            f"shorter than {MIN_WINDOW * 1e6:.0f} us, so no bound can be given")
+    print(f"note: no start within the {window * 1e6:.4g} us watched after enable ({why}); "
+          "the start-up time is reported as that window, a lower bound")
+    return window
 
 
 def cmd_startup(a: argparse.Namespace) -> None:
     d = run_dir()
     w = read_wrdata(d / "startup.txt", a.tstop)
-    t_start, i0, t90, tosc, steady = start_figures(w, a.ten, a.vdd, a.tail)
+    try:
+        t_start, i0, t90, tosc, steady = start_figures(w, a.ten, a.vdd, a.tail)
+    except NotStarted as e:
+        print("started = 0")
+        print(f"t_start_us = {not_started(w, a.ten, e) * 1e6:.4f}")
+        return
+    print("started = 1")
     print(f"t_i90_us = {t90 * 1e6:.4f}")
     print(f"t_osc_us = {tosc * 1e6:.4f}")
     print(f"period_us = {steady * 1e6:.5f}")
@@ -277,9 +309,13 @@ def cmd_restart(a: argparse.Namespace) -> None:
     worst = None
     for name in a.case:
         w = read_wrdata(d / f"restart_{name}.txt", None)
-        t_start, i0, *_ = start_figures(w, restart_reference(d, name, a.vdd), a.vdd, a.tail)
+        t_ref = restart_reference(d, name, a.vdd)
+        try:
+            t_start, i0, *_ = start_figures(w, t_ref, a.vdd, a.tail)
+            print(f"i0_{name}_ua = {i0:.5f}")
+        except NotStarted as e:
+            t_start = not_started(w, t_ref, e)
         print(f"t_{name}_us = {t_start * 1e6:.4f}")
-        print(f"i0_{name}_ua = {i0:.5f}")
         worst = t_start if worst is None else max(worst, t_start)
     if worst is None:
         raise WaveformError("no restart case given")

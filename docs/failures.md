@@ -97,3 +97,9 @@ the block benches named in each entry or from the sign-off run that the README n
 22. **The control's outputs were undefined for the first nanoseconds of conv4.** Cause: rst_n was
     low from time 0, so Icarus saw no falling edge and the asynchronous reset never acted. Fix:
     the bench releases rst_n high, drives it low at 10 ns and high again at 100 ns.
+23. **The planted fault (no start-up injector) was not caught.** The dead core gave the startup
+    post nothing to measure, so it printed no figure, and the sign-off counts a missing figure as
+    an error of the run, not a failed row. Cause: the post treated "never started" like a file it
+    could not read. Fix: a sensor that never starts (I0 outside its band, no oscillator, never
+    settled) is reported as the window watched after enable (65 us in the startup bench), a lower
+    bound that always fails the 20 us row; unreadable files still give no figure.

@@ -11,7 +11,7 @@ the named item passed in the sign-off run that the README names; figures are sch
 | DR-3 | Node-B pole and RHP zero inside the loop bandwidth | loop bench prints ugf_mhz beside pm_deg | ugf_mhz printed at every corner (1.2 MHz at slow, under the 1.5 MHz target). The node-B pole (36-79 MHz, C_B ~30 fF) was measured on the core alone, not by a sign-off bench |
 | DR-4 | Supply-shift split without margin; dump levels that follow VDD | psr bench (shift_c), supply_shift row; dump levels of tp_mirror set by npn diodes and a follower | Total: met at every corner run so far. Per-contributor split from block supply steps: not a bench yet (listed in signoff/pending) |
 | DR-5 | Resolution left out the count's quantisation | noise bench prints noise_c, quant_c, res_c, labelled an estimate | Bench built; stretch row, figures in the README |
-| DR-6 | Start-up figure could pass a dead core or a glitching oscillator | startup bench (I0 in its band, first settled period, no edge gives no value); tools/period.py known-answer tests (dead core, glitch, truncated, doubled, swapped, garbled) | Met; the tests pass, their failing cases fail |
+| DR-6 | Start-up figure could pass a dead core or a glitching oscillator | startup bench (I0 in its band, first settled period); a sensor that never starts gives no start-up time of its own: the post reports the 65 us window it watched, a lower bound that always fails the row; tools/period.py known-answer tests (dead core, core without oscillator, I0 out of band, glitch, truncated, doubled, swapped, garbled) | Met; the tests pass, their failing cases fail; the no_startup fault fails the row |
 | DR-7 | Conversion control failed unsafe | logic bench (tb/tp_ctrl_tb.sv: no oscillator, stop mid-count, 10x fast, 10x slow, osc high at ARM, start held high, start while busy, rst_n mid-count); logic_failures row | Met (0 failures of 40 cases). The rest of tp_ctrl (its flow) is later work |
 | DR-8 | Start-up tested only once, from a dead supply | restart bench (off 1, 20, 200 us, off during start-up, VDD ramps of 1 us and 1 ms with en high); EN through tp_lvl in every top bench; idd_off with VDD_CORE at 0; the no_startup fault | See the README's table for the restart figure; the fault is caught |
 | DR-9 | Loop bench could sit at the zero-current point | loop bench: I0 at the operating point printed, out of band gives no value (tools/period.py loop) | Met: I0 in band at every corner |
