@@ -15,8 +15,8 @@ import re
 import subprocess
 import sys
 
-T_NOM_US = 2.7528       # psr bench, tt, 3.3 V (period_v33_us)
-SLOPE_NOM = -0.0075882  # psr bench, tt: d ln T / d theta, 1/C
+T_NOM_US = 2.75286      # psr bench, tt, 3.3 V (period_v33_us), run of commit 80f4b21
+SLOPE_NOM = -0.0075860  # psr bench, tt: d ln T / d theta, 1/C, the same run
 TCLK_US = 0.03125
 N = 4
 

@@ -33,11 +33,33 @@ prints.
 
 ## Results
 
-From `signoff run signoff/tareperiod.toml`, the run of `.ci/run` recorded in
-`docs/signoff-run.md` (its report is build/signoff/tareperiod/report.json of that run; figures
-are schematic). Rows marked stretch gate nothing.
+From `signoff run signoff/tareperiod.toml` in `.ci/run` on a clean clone of commit 80f4b21,
+2026-12-24, which ended SIGNOFF OPEN (only rows on the pending list failed). Every figure is
+**schematic**: the leaf cells' xschem netlists with schematic wire loads, no layout. Corners:
+tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, wcs), fast (ff, 3.6 V, 125 C, bcs). Rows marked
+stretch gate nothing; rows marked project are the project's own.
 
-RESULTS_TABLE
+| Row | Figure | Limit | tt | slow | fast | Status |
+|---|---|---|---|---|---|---|
+| startup_time | startup.t_start_us | <= 20 us | 8.34 | 17.81 | 3.73 | met |
+| loop_phase_margin | loop.pm_deg | >= 55 deg | 60.8 | 62.2 | 60.9 | met |
+| (loop UGF, printed) | loop.ugf_mhz | - | 1.37 | 1.16 | 1.55 | - |
+| supply_current_on | supply.idd_on_ua | <= 60 uA, tt | 27.5 | - | - | met |
+| supply_current_off | supply.idd_off_ua | <= 1 uA, fast | - | - | 0.0051 | met |
+| supply_shift | psr.shift_c | <= 0.5 C | 0.039 | 0.016 | 0.045 | met |
+| trimmed_error | model.trim_err_c | <= 2 C | - | - | - | pending: the model is not built |
+| model_vs_transistors | model.model_err_pct | <= 0.3 % | - | - | - | pending: the model is not built |
+| resolution (stretch, estimate) | noise.res_c | <= 0.1 C | 0.255 | 0.238 | 0.286 | missed |
+| (its parts: noise, quantisation) | noise.noise_c, quant_c | - | 0.253, 0.029 | 0.238, 0.012 | 0.270, 0.093 | - |
+| startup_time_stretch (stretch) | startup.t_start_us | <= 5 us | 8.34 | 17.81 | 3.73 | missed |
+| untrimmed_spread (reported) | model.untrim_err_c | none | - | - | - | the model is not built |
+| restart_time (project) | restart.t_restart_us | <= 20 us | 8.31 | 17.80 | 3.73 | met |
+| conversion_code (project) | conv4.code_err_lsb | <= 1 LSB, tt | 0.37 (code 352) | - | - | met |
+| logic_failures (project) | logic.failures | 0, tt | 0 of 40 cases | - | - | met |
+
+The same run: I0 1.002 / 0.529 / 2.265 uA and the period 2.753 / 6.412 / 0.909 us at tt / slow
+/ fast (startup bench); the planted fault that removes the start-up injector turns
+startup_time from met to missed (a 65 us lower bound), as it must.
 
 ## Tools this project needs
 
@@ -70,5 +92,4 @@ prints an untrimmed first-cut temperature; the curve and trim come with the mode
 - `tools/`: `period.py` (period measurement and the posts of the oscillating benches),
   `noise_est.py` (the noise bench's estimate), `readout.py` (`make run`), `schgen.py`.
 - `tests/`: known-answer tests, their data and its generator, and the planted fault.
-- `docs/`: design failures, the review table, the record of the sign-off run; `doc/`: the
-  second review's cases.
+- `docs/`: the design failures and the review table; `doc/`: the second review's cases.

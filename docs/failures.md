@@ -32,8 +32,10 @@ the block benches named in each entry or from the sign-off run that the README n
    couples through the input pair, leaving the diode-connected npn reverse-biased. Fix: MNa and
    MNb hold both nodes at VSS while EN is low.
 9. **The first supply-shift run of the core showed -0.16 % (tt) and +2.1 % (slow).** Cause: the
-   default reltol (1e-3) leaves about 1 nA of KCL error in a 1 uA core. Fix: the core's PSR check
-   at reltol 1e-7 gives 0.007 %; the psr bench sets a tight reltol too.
+   default reltol (1e-3) leaves about 1 nA of KCL error in a 1 uA core. Fix: the core's own PSR
+   check at reltol 1e-7 gives 0.007 %. The whole sensor's psr bench measures periods in a
+   transient at the sign-off's tolerances (reltol 1e-4, trtol 1), over 6 whole periods; its
+   three supply points lie on a straight line to 1e-5 of the period.
 
 ## tp_comp (the comparator)
 
