@@ -180,18 +180,14 @@ def settled_time(rises: list[float], steady: float, tol: float = SETTLED_TOL) ->
 
 
 def last_crossing_up(t: list[float], v: list[float], level: float, after: float) -> float:
-    """Time after which v stays at or above level (its last upward crossing)."""
+    """Time after which v stays at or above level (its last upward crossing after `after`)."""
     if v[-1] < level:
         raise WaveformError(f"the signal ends below {level:.4g}")
     ups = [tc for tc, d in crossings(t, v, level) if d > 0 and tc >= after]
-    below = [tc for tc, d in crossings(t, v, level) if d < 0 and tc >= after]
-    if not ups:
-        if v[[i for i, x in enumerate(t) if x >= after][0]] >= level:
-            return after
-        raise WaveformError(f"the signal never crosses {level:.4g}")
-    if below and below[-1] > ups[-1]:
-        raise WaveformError("the signal ends below its level")
-    return ups[-1]
+    if ups:
+        return ups[-1]
+    # no upward crossing after `after`: v was already above level then, and stayed there
+    return after
 
 
 def corner() -> str:
@@ -206,7 +202,7 @@ def i0_in_band(i0_ua: float, where: str) -> None:
     lo, hi = I0_TARGET_UA[c] * (1 - I0_BAND), I0_TARGET_UA[c] * (1 + I0_BAND)
     if not lo <= i0_ua <= hi:
         raise NotStarted(f"{where}: I0 = {i0_ua:.4g} uA is outside the {c} band {lo:.3g}..{hi:.3g} uA "
-                            "(a dead core or a wrong operating point gives no value)")
+                         "(a dead core or a wrong operating point)")
 
 
 def log_values(run_dir: Path, names: list[str]) -> dict[str, float]:
