@@ -248,9 +248,7 @@ def start_figures(w: Waveform, t_en: float, vdd: float, tail: int) -> tuple[floa
     if edges and edges[0][1] > 0:
         edges = edges[1:]  # up rising at enable is the comparator waking, not a period's start
     rises, _ = rising_periods(edges)
-    if len(rises) < tail + 1:
-        raise NotStarted(f"{len(rises)} rising edges of up after enable, {tail + 1} needed: the oscillator is dead")
-    try:
+    try:  # too few edges (a dead oscillator), a glitch, or never settled: no start in the window
         steady = steady_period(edges, t_en, tail)
         t_osc = settled_time(rises, steady)
     except WaveformError as e:
