@@ -1,17 +1,8 @@
-* noise: an estimate of the conversion's resolution from .noise (design review DR-5). The real
-* cells, biased by the real core, in three fixtures at their operating points:
-*   thresholds - tp_thresh's vh and vl;
-*   current    - tp_mirror's source (up = 1) and sink (up = 0) currents into vc held mid-ramp
-*                at (vh + vl)/2, read as voltages through 1-ohm current-controlled sources;
-*   comparator - tp_comp with both threshold inputs on one noiseless reference at vh's level
-*                and its input 2 mV below it, inside its first stage's linear range: the noise
-*                at v(a, b) referred to its input vc.
-* The period and its slope come from the first-order period equation at this operating point,
-* T = 2 CT Vsw / I0, with CT from a replica of tp_mirror's capacitor and Vsw, I0 at the corner's
-* temperature -2 C and +2 C (no transient: the comparator's delays and Ceff's extras are left
-* out, so T reads some 4 % short). tools/noise_est.py turns the spectra into the period jitter
-* of a 64-period conversion and the 32 MHz count's quantisation, in quadrature. Every figure it
-* prints is an estimate and says so.
+* noise: resolution estimate of one 64-period conversion from .noise
+* Three fixtures at their operating points: tp_thresh's vh and vl, tp_mirror's source and sink
+* currents with vc held mid-ramp, and tp_comp 2 mV below a noiseless reference at vh's level.
+* ngspice has no periodic noise analysis, so tools/noise_est.py turns the spectra into period
+* jitter with T = 2 CT Vsw / I0 from this operating point, and prints an estimate.
 Vdd   vdd   0 {vdd}
 Vcore vcore 0 {vdd_core}
 Ven   en_lv 0 {vdd_core}

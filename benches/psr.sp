@@ -1,9 +1,6 @@
-* psr: the period's shift over the supply range (specification, supply_shift). The period at
-* VDD = 3.0, 3.3 and 3.6 V at the corner's process and temperature, and at the corner's VDD at
-* its temperature -2 C and +2 C for the local slope. tools/period.py gives
-*   shift_c = (largest - smallest period) / middle period / |d ln T / d theta|
-* a magnitude whatever the sign of the shift (second review, case 1). Each run starts from a
-* dead supply (uic) and is long enough for start-up and the 6 periods measured at its end.
+* psr: period shift over the supply range
+* The period at 3.0, 3.3 and 3.6 V, and at the corner's supply 2 C either side of its
+* temperature for the local slope. Each run starts from a dead supply.
 .param vs=3.3
 Vdd   vdd   0 pwl(0 0 1u {vs})
 Vcore vcore 0 {vdd_core}

@@ -7,8 +7,8 @@ CELL = "tp_lvl"
 ABOUT = "level shifters: en_lv -> EN, ENB; up -> osc_lv"
 DEVICES = [
     N('MNe', 'n1', 'en_lv', 'VSS', '2u', '0.45u', 'pull-down from en_lv: 1.08 V at slow, -40 C still gives ~20 uA, 50x the weak pull-up'),
-    P('MPw', 'n1', 'en_lv', 'VDD', '0.3u', '40u', 'weak pull-up, gate en_lv: ~0.3 uA while enabled (Vsg = VDD - en_lv), full Vsg = VDD when en_lv or VDD_CORE is 0: EN resolves low (DR-8)'),
-    cmim('Cn1', 'VDD', 'n1', '4u', '4u', 'cap_cmim 4x4 um, 24 fF n1 to VDD: n1 follows a fast VDD ramp, so EN stays low while VDD_CORE is 0 (DR-8)'),
+    P('MPw', 'n1', 'en_lv', 'VDD', '0.3u', '40u', '0.3u/40u weak pull-up: ~0.3 uA while enabled; with en_lv or VDD_CORE at 0 V, EN resolves low'),
+    cmim('Cn1', 'VDD', 'n1', '4u', '4u', '24 fF to VDD: n1 follows a fast VDD ramp, EN stays low without VDD_CORE'),
     N('MNi1', 'n2', 'n1', 'VSS', '0.5u', '0.45u', 'INV1: small gate, so the weak pull-up is quick'),
     P('MPi1', 'n2', 'n1', 'VDD', '0.5u', '0.45u', 'INV1'),
     N('MNi2', 'n3', 'n2', 'VSS', '1u', '0.45u', 'INV2'),
@@ -24,5 +24,5 @@ DEVICES = [
 PORTS = [('VDD', 'inout'), ('VSS', 'inout'), ('VDD_CORE', 'inout'), ('en_lv', 'in'), ('up', 'in'),
       ('EN', 'out'), ('ENB', 'out'), ('osc_lv', 'out')]
 NOTES = ['tp_lvl: en_lv (VDD_CORE logic) -> EN, ENB (VDD logic); up (VDD logic) -> osc_lv (VDD_CORE logic). sg13_hv devices only.',
-      'n1 is pulled down by en_lv and up by a weak PMOS whose gate is en_lv: with VDD_CORE at 0 V (en_lv 0 V) n1 = VDD and EN = 0 (DR-8);',
+      'n1 is pulled down by en_lv and up by a weak PMOS whose gate is en_lv: with VDD_CORE at 0 V (en_lv 0 V) n1 = VDD and EN = 0;',
       'no inverted copy from VDD_CORE is needed. Static current: the weak pull-up while enabled (~0.3 uA), leakage only while disabled.']
