@@ -1,16 +1,12 @@
-// tp_ctrl_cosim: tp_ctrl for ngspice's d_cosim (Icarus, simulation="ivlng"). One input vector
-// and one output vector (kit notes). d_cosim hands a vector over leftmost bit first, so both
-// are declared ascending and index 0 is the first node in the instance's port list:
-//   din[0:4]   = clk, rst_n, start, len64, osc_lv
-//   dout[0:20] = code[0] .. code[15], en_lv, done, busy, err, counting
-// counting (the control is in COUNT) is a bench probe, so the conv4 post can find the four
-// periods that were counted on the analog waveform.
+// tp_ctrl for ngspice's d_cosim (Icarus), with one input vector and one output vector.
 `timescale 1ns / 1ps
 `default_nettype none
 
+// d_cosim hands a vector over leftmost bit first, so both are ascending and index 0 is the
+// first node in the instance's port list.
 module tp_ctrl_cosim (
-    input  wire [0:4]  din,
-    output wire [0:20] dout
+    input  wire [0:4]  din,   // clk, rst_n, start, len64, osc_lv
+    output wire [0:20] dout   // code[0] .. code[15], en_lv, done, busy, err, counting
 );
   wire logic        en_lv, done, busy, err;
   wire logic [15:0] code;
@@ -27,6 +23,8 @@ module tp_ctrl_cosim (
   assign dout[17] = done;
   assign dout[18] = busy;
   assign dout[19] = err;
+
+  // Bench probe: the conv4 post finds the counted periods on the analog waveform by it.
   assign dout[20] = (u_ctrl.state == u_ctrl.S_COUNT);
 endmodule
 
