@@ -1,22 +1,22 @@
-* loop: the PTAT loop's gain on the whole tareperiod, every consumer on pg (design review DR-2),
-* broken between og and pg inside tareperiod by a Tian injection: an AC voltage in series
-* (brk_v) and an AC current into og (brk_i), one run each. With Tv = -v(og)/v(pg) and
+* loop: the PTAT loop's gain on the whole tareperiod, every consumer on pg
+* The loop is broken between og and pg inside tareperiod by a Tian injection: an AC voltage in
+* series (brk_v) and an AC current into og (brk_i), one run each. With Tv = -v(og)/v(pg) and
 * Ti = (1 - i(Vbrk))/i(Vbrk), T = (Tv Ti - 1)/(Tv + Ti + 2). The operating point comes with the
-* start-up injector in place; its I0 (V(R) over the replica resistor) is printed, and
-* tools/period.py gives pm_deg and ugf_mhz only if I0 lies in the corner's band (DR-9).
+* start-up injector in place; its I0, the current in the core's resistor, is printed, and
+* tools/period.py gives pm_deg and ugf_mhz only if I0 lies in its band.
 .param bv=1 bi=0
 Vdd   vdd   0 {vdd}
 Vcore vcore 0 {vdd_core}
 Ven   en_lv 0 {vdd_core}
 Xdut  vdd 0 vcore en_lv osc_lv tareperiod brk_v={bv} brk_i={bi}
 Cosc  osc_lv 0 10f
-.include $ROOT/benches/rrep.spice
 .include $ROOT/netlist/tp_core.spice
 .include $ROOT/netlist/tareperiod.spice
 .control
 set num_threads=1
 op
-let i0_op_ua = 1e6 * (v(xdut.xcore.nb) - v(xdut.xcore.xptat.nq)) * (-i(vrep)) / 0.1
+* ibody reads negative for a current from nb into nq
+let i0_op_ua = -1e6 * @n.xdut.xcore.xptat.xr1.nr1[ibody]
 echo "i0_op_ua = $&i0_op_ua"
 ac dec 40 10 1g
 let tv = -v(xdut.og)/v(xdut.pg)

@@ -1,9 +1,8 @@
-* supply: VDD current from a transient, never from .op (kit notes). VDD and VDD_CORE ramp up in
-* 0.5 us from 0 V with every node at 0 V (uic: npn13G2's self-heating model has no operating
-* point at zero current, design failures). Enabled: the mean over
-* whole periods (en_lv high 1 us to 61 us, the last 3 whole periods before 61 us). Powered
-* down: the mean over 1 us from 20 us after en_lv falls (81 us), and again with VDD_CORE at 0 V
-* (from 82 us; 103 us); idd_off is the larger (specification, supply_current_off).
+* supply: VDD current from a transient, never from .op
+* VDD and VDD_CORE ramp up in 0.5 us from every node at 0 V (uic: the powered-down npn units
+* have no operating point). Enabled, the mean is over the last 3 whole periods before en_lv
+* falls at 61 us. Powered down, it is over 1 us from 20 us after that (81 us), and again with
+* VDD_CORE at 0 V (103 us); idd_off is the larger.
 Vdd   vdd   0 pwl(0 0 0.5u {vdd})
 Vcore vcore 0 pwl(0 0 0.5u {vdd_core} 82u {vdd_core} 82.1u 0)
 Ven   en_lv 0 pwl(0 0 1u 0 1.01u {vdd_core} 61u {vdd_core} 61.01u 0)

@@ -14,7 +14,7 @@ module tp_ctrl #(
     input  wire logic        len64,   // 1: 64 periods, 0: 4 periods; sampled at start
     input  wire logic        osc_lv,  // oscillator, asynchronous to clk
     output logic             en_lv,   // sensor enable
-    output logic [15:0]      code,    // clocks over N periods; 16'hFFFF after reset, 0 on err
+    output logic [15:0]      code,    // clocks over N periods, held until the next done; 16'hFFFF after reset, 0 on err
     output logic             done,    // one-clock pulse at the end of every conversion
     output logic             busy,    // a start now would be ignored
     output logic             err      // the last conversion failed; cleared by the next start

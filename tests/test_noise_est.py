@@ -1,4 +1,4 @@
-"""Known-answer tests of tools/noise_est.py's integrals (design review DR-5)."""
+"""Known-answer tests of tools/noise_est.py's integrals."""
 
 from __future__ import annotations
 
@@ -41,7 +41,7 @@ def test_loglog_interpolates_a_power_law_exactly():
     assert noise_est.loglog(f, y, 3.0) == pytest.approx(1 / 3.0, rel=1e-9)
 
 
-def test_quantisation_alone_at_fast_is_the_plans_figure():
-    # architecture, section 4: Tclk / sqrt(6) / (N T |slope|) at fast, three sigma, is 0.095 C
+def test_quantisation_alone_at_fast():
+    # Tclk / sqrt(6) / (N T |slope|) at fast, three sigma, is 0.095 C
     q = 3 * noise_est.TCLK / math.sqrt(6) / (64 * 0.85e-6 * 0.0074)
     assert q == pytest.approx(0.095, abs=0.001)

@@ -1,28 +1,4 @@
 #!/usr/bin/env python3
-"""noise_est.py: the noise bench's post, an estimate of the resolution of one conversion.
-
-Reads what benches/noise.sp wrote in $SIGNOFF_DIR: the .noise spectra of vh, vl, the charge and
-discharge currents and the comparator's first stage, the comparator's gain, and the swing, I0
-and CT, the swing and I0 also at the corner's temperature -2 C and +2 C. The period and its
-slope come from the first-order period equation T = 2 CT Vsw / I0 (the comparator's delays and
-Ceff's extras left out: T reads some 4 % short). It prints, for one
-conversion of N = 64 periods (design review DR-5; architecture, section 4, resolution):
-
-- noise_c:  3 sigma of the period noise, in C. Crossing noise (vh, vl and the comparator's
-            input-referred noise, each seen through the comparator's own bandwidth) over the
-            ramp slope s = I0 / CT: each period ends on one crossing of vh and one of vl, and
-            a crossing error moves every later edge, so N periods add as a random walk. For a
-            noise spectrum S(f) the time error of N periods has the variance
-                (4 / s^2) * integral of S(f) * (sin(pi f N T) / sin(pi f T))^2 df,
-            which is 4 N sigma^2 / s^2 for white noise and 4 N^2 sigma^2 / s^2 for drift. The
-            current's noise enters as the error of the mean current over the conversion,
-                (N T)^2 / I0^2 * integral of S_i(f) * sinc^2(pi f N T) df,
-            with S_i the mean of the source's and the sink's spectra (each works half the time).
-- quant_c:  3 sigma of the 32 MHz count, Tclk / sqrt(6) / (N T |d ln T / d theta|) times 3.
-- res_c:    the two in quadrature.
-Every figure is an estimate from small-signal noise at operating points near the oscillator's
-states, not a noise transient, and the printed note says so. Integration runs from 1 Hz.
-"""
 
 from __future__ import annotations
 
@@ -119,6 +95,15 @@ def current_variance(s_of_f, tau: float, f_top: float) -> float:
 
 
 def main() -> int:
+    """Resolution of one 64-period conversion, 3 sigma in C, from what benches/noise.sp wrote.
+
+    Crossing noise (vh, vl and the comparator's input-referred noise, each through the
+    comparator's bandwidth) moves every later edge, so over N periods of ramp slope s it adds
+    (4 / s^2) * integral S(f) (sin(pi f N T) / sin(pi f T))^2 df. The current's noise enters as
+    the error of the mean current, (N T / I0)^2 * integral S_i(f) sinc^2(pi f N T) df. The count
+    adds Tclk / sqrt(6). T = 2 CT Vsw / I0 leaves out the comparator's delays, so it reads some
+    4 % short. All of it is an estimate from .noise at operating points, integrated from 1 Hz.
+    """
     try:
         d = period.run_dir()
         v = period.log_values(d, ["vswing_v", "i0_src_ua", "ct_pf", "vsw_minus_v", "i0_minus_ua",

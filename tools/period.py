@@ -1,24 +1,4 @@
 #!/usr/bin/env python3
-"""period.py: period measurement for tareperiod's oscillating benches.
-
-A bench deck writes its waveforms with ngspice's wrdata (wr_singlescale, wr_vecnames): a header
-line of vector names, then one row a time point. This module reads such a file strictly,
-finds the crossings of a signal by linear interpolation, checks them, and turns them into
-periods. Whatever it cannot trust is refused with WaveformError and, from the command line, a
-non-zero exit and no figure:
-
-- a garbled or truncated file: a missing header, a row of the wrong length, a field that is not
-  a number, a NaN, time that does not rise, or a file that ends before the deck's stop time;
-- a dead waveform: fewer rising edges than the measurement needs (the start-up posts report a
-  sensor that never started as the window they watched, a lower bound well above the row's
-  limit, so that a dead core can never pass and a planted fault fails the row);
-- edges that do not alternate rising, falling, rising (an edge swapped);
-- a glitch or a doubled period: a period more than `tol` away from the median of its run.
-
-The bench subcommands (startup, restart, loop, psr, supply, conv4) turn those periods and the
-deck's own prints into the figures that the sign-off reads, printed as "name = value". Each
-reads the files that its deck wrote in $SIGNOFF_DIR.
-"""
 
 from __future__ import annotations
 
@@ -30,16 +10,28 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-# The PTAT current I0 expected at each corner (architecture, section 3) and the band that a
-# final I0 must lie in for a start-up or a loop figure to count (design review DR-6, DR-9).
-I0_TARGET_UA = {"tt": 1.0, "slow": 0.54, "fast": 2.24}
-I0_BAND = 0.25  # +-25 %: rhigh's own spread; a dead core (I0 ~ 0) or a wrong state is far out
+# EXPECTED I0
+# I0 = dVbe / R: dVbe is PTAT, 79.4 mV at 27 C in simulation, and R is rhigh at the run's
+# resistor corner and temperature. 1.00 uA at 27 C on typical models. A final I0 must lie in
+# the band about it for a start-up or a loop figure to count; a dead core or a wrong state is
+# far out.
+I0_NOM_UA = 1.0
+T_NOM_C = 27.0
+KELVIN = 273.15
+RHIGH_SHEET = {"typ": 1360.0, "bcs": 1020.0, "wcs": 1700.0}  # ohm/sq, the kit's corners
+RHIGH_TC1 = -2300e-6
+RHIGH_TC2 = 2.1e-6
+I0_BAND = 0.25
+
+# I0 still moving: its peak-to-peak over the last periods, against its mean there. A settled
+# core ripples by less than 0.2 %; a relaxing one by a factor of several.
+I0_STILL = 0.02
 
 # Glitch and doubled-period rule: every steady period within 5 % of the median of its run.
 # A healthy oscillator's periods differ by far less than 0.1 %.
 PERIOD_TOL = 0.05
 
-# Settled: the first full period within 1 % of the steady period (design review DR-6).
+# Settled: the first full period within 1 % of the steady period.
 SETTLED_TOL = 0.01
 
 
@@ -48,12 +40,12 @@ class WaveformError(Exception):
 
 
 class NotStarted(WaveformError):
-    """A sensor that did not start within the simulated window: a dead core, I0 outside its
-    band, no oscillator edge, or an oscillator that never settles (design review DR-6)."""
+    """No start within the window: a dead core, I0 outside its band or still moving, no
+    oscillator edge, or an oscillator that never settles."""
 
 
 # A start that never came is reported as the window it was watched for, a lower bound, which
-# must lie well above the start-up row's 20 us limit (specification) so that it can never pass.
+# must lie well above the start-up row's 20 us limit so that it can never pass.
 MIN_WINDOW = 40e-6
 
 
@@ -190,19 +182,49 @@ def last_crossing_up(t: list[float], v: list[float], level: float, after: float)
     return after
 
 
-def corner() -> str:
-    c = os.environ.get("SIGNOFF_CORNER", "")
-    if c not in I0_TARGET_UA:
-        raise WaveformError(f"unknown corner {c!r} (SIGNOFF_CORNER must be one of {', '.join(I0_TARGET_UA)})")
-    return c
+def i0_expected_ua(res: str, temp_c: float) -> float:
+    """I0 at a resistor corner and temperature: a PTAT dVbe over rhigh."""
+    if res not in RHIGH_SHEET:
+        raise WaveformError(f"unknown resistor corner {res!r} (one of {', '.join(RHIGH_SHEET)})")
+    dt = temp_c - T_NOM_C
+    ptat = (temp_c + KELVIN) / (T_NOM_C + KELVIN)
+    r_rel = RHIGH_SHEET[res] / RHIGH_SHEET["typ"] * (1 + RHIGH_TC1 * dt + RHIGH_TC2 * dt * dt)
+    return I0_NOM_UA * ptat / r_rel
+
+
+def run_conditions() -> tuple[str, float]:
+    """The run's resistor corner and temperature, from the sign-off's environment."""
+    res = os.environ.get("SIGNOFF_RES", "")
+    temp = os.environ.get("SIGNOFF_TEMP", "")
+    try:
+        temp_c = float(temp)
+    except ValueError:
+        raise WaveformError(f"SIGNOFF_TEMP is {temp!r}, not a temperature: run this as a bench's post") from None
+    if res not in RHIGH_SHEET:
+        raise WaveformError(f"SIGNOFF_RES is {res!r}, not one of {', '.join(RHIGH_SHEET)}")
+    return res, temp_c
 
 
 def i0_in_band(i0_ua: float, where: str) -> None:
-    c = corner()
-    lo, hi = I0_TARGET_UA[c] * (1 - I0_BAND), I0_TARGET_UA[c] * (1 + I0_BAND)
+    res, temp_c = run_conditions()
+    nominal = i0_expected_ua(res, temp_c)
+    lo, hi = nominal * (1 - I0_BAND), nominal * (1 + I0_BAND)
     if not lo <= i0_ua <= hi:
-        raise NotStarted(f"{where}: I0 = {i0_ua:.4g} uA is outside the {c} band {lo:.3g}..{hi:.3g} uA "
-                         "(a dead core or a wrong operating point)")
+        raise NotStarted(f"{where}: I0 = {i0_ua:.4g} uA is outside {lo:.3g}..{hi:.3g} uA, the band about "
+                         f"{nominal:.3g} uA at res {res} and {temp_c:g} C (a dead core or a wrong operating point)")
+
+
+def i0_still(t: list[float], i0: list[float], t0: float, t1: float, mean: float) -> None:
+    """Refuses an I0 whose peak-to-peak between t0 and t1 exceeds I0_STILL of its mean."""
+    seg = [y for x, y in zip(t, i0) if t0 <= x <= t1]
+    if len(seg) < 2:
+        raise WaveformError(f"fewer than two I0 samples between {t0:.6g} and {t1:.6g} s")
+    if mean <= 0:
+        raise NotStarted(f"I0 averages {mean:.4g} uA over the last periods: no current")
+    swing = max(seg) - min(seg)
+    if swing > I0_STILL * mean:
+        raise NotStarted(f"I0 still moves over the last periods: {min(seg):.4g} to {max(seg):.4g} uA, "
+                         f"{100 * swing / mean:.3g} % of its mean (a relaxing or unsettled core)")
 
 
 def log_values(run_dir: Path, names: list[str]) -> dict[str, float]:
@@ -230,20 +252,10 @@ def run_dir() -> Path:
     return Path(d)
 
 
-def i0_trace(w: Waveform) -> tuple[list[float], list[float]]:
-    """I0 in uA from V(R) and the replica resistor's current at 0.1 V (both written by the deck)."""
-    vr = w["vr"]
-    irep = w["irep"]
-    return w.t, [1e6 * v * (-i) / 0.1 for v, i in zip(vr, irep)]
-
-
 def start_figures(w: Waveform, t_en: float, vdd: float, tail: int) -> tuple[float, float, float, float, float]:
-    """t_start after enable, I0 final, t_i90, t_osc, steady period (design review DR-6)."""
-    t, i0 = i0_trace(w)
-    n_tail = max(2, len(t) // 20)
-    i0_final = sum(i0[-n_tail:]) / n_tail
-    i0_in_band(i0_final, "start-up")
-    t90 = last_crossing_up(t, i0, 0.9 * i0_final, t_en)
+    """t_start after enable, final I0, t_i90, t_osc and the steady period. The final I0 is its
+    mean over the last `tail` periods, which must hold it still and inside its band."""
+    t, i0 = w.t, [1e6 * x for x in w["i0"]]
     edges = [e for e in crossings(t, w["up"], vdd / 2) if e[0] >= t_en]
     if edges and edges[0][1] > 0:
         edges = edges[1:]  # up rising at enable is the comparator waking, not a period's start
@@ -253,6 +265,11 @@ def start_figures(w: Waveform, t_en: float, vdd: float, tail: int) -> tuple[floa
         t_osc = settled_time(rises, steady)
     except WaveformError as e:
         raise NotStarted(str(e)) from None
+    t0, t1 = rises[-(tail + 1)], rises[-1]
+    i0_final = mean_over_periods(t, i0, t0, t1)
+    i0_still(t, i0, t0, t1, i0_final)
+    i0_in_band(i0_final, "start-up")
+    t90 = last_crossing_up(t, i0, 0.9 * i0_final, t_en)
     return max(t90, t_osc) - t_en, i0_final, t90 - t_en, t_osc - t_en, steady
 
 
@@ -284,36 +301,84 @@ def cmd_startup(a: argparse.Namespace) -> None:
     print(f"t_start_us = {t_start * 1e6:.4f}")
 
 
-# VDD's operating range starts here: a ramp's start-up counts from VDD = min(3.0 V, the corner's VDD)
+# A ramp's start-up counts from VDD entering its operating range: 3.0 V, or the corner's VDD if lower.
 VDD_MIN = 3.0
 
+# The VDD current with VDD_CORE at 0 V is averaged over windows of this length after the ramp.
+IDD_WINDOW = 1e-6
 
-def restart_reference(d: Path, name: str, vdd: float) -> float:
-    """The time a restart case counts from: ten_NAME, or the time a ramp reaches VDD_MIN."""
-    log = d / "run.log"
-    text = log.read_text(errors="replace") if log.is_file() else ""
-    if re.search(rf"^\s*ten_{name}\s*=", text, re.M):
-        return log_values(d, [f"ten_{name}"])[f"ten_{name}"]
-    v = log_values(d, [f"rampstart_{name}", f"ramplen_{name}"])
-    return v[f"rampstart_{name}"] + v[f"ramplen_{name}"] * min(VDD_MIN, vdd) / vdd
+
+def case_start(w: Waveform, t_ref: float, vdd: float, tail: int, name: str) -> float:
+    """One case's start-up time, or the window watched if it never started."""
+    try:
+        t_start, i0, *_ = start_figures(w, t_ref, vdd, tail)
+        print(f"i0_{name}_ua = {i0:.5f}")
+    except NotStarted as e:
+        t_start = not_started(w, t_ref, e)
+    print(f"t_{name}_us = {t_start * 1e6:.4f}")
+    return t_start
 
 
 def cmd_restart(a: argparse.Namespace) -> None:
     d = run_dir()
-    worst = None
+    starts = []
     for name in a.case:
-        w = read_wrdata(d / f"restart_{name}.txt", None)
-        t_ref = restart_reference(d, name, a.vdd)
-        try:
-            t_start, i0, *_ = start_figures(w, t_ref, a.vdd, a.tail)
-            print(f"i0_{name}_ua = {i0:.5f}")
-        except NotStarted as e:
-            t_start = not_started(w, t_ref, e)
-        print(f"t_{name}_us = {t_start * 1e6:.4f}")
-        worst = t_start if worst is None else max(worst, t_start)
-    if worst is None:
-        raise WaveformError("no restart case given")
-    print(f"t_restart_us = {worst * 1e6:.4f}")
+        v = log_values(d, [f"ten_{name}", f"tstop_{name}"])
+        w = read_wrdata(d / f"restart_{name}.txt", v[f"tstop_{name}"])
+        starts.append(case_start(w, v[f"ten_{name}"], a.vdd, a.tail, name))
+    print(f"t_restart_us = {max(starts) * 1e6:.4f}")
+
+
+def ramp_times(d: Path, name: str) -> tuple[float, float, float]:
+    """Start, length and stop of a ramp case, as its deck printed them."""
+    v = log_values(d, [f"rampstart_{name}", f"ramplen_{name}", f"tstop_{name}"])
+    if v[f"ramplen_{name}"] <= 0:
+        raise WaveformError(f"ramp {name} has length {v[f'ramplen_{name}']:.4g} s")
+    return v[f"rampstart_{name}"], v[f"ramplen_{name}"], v[f"tstop_{name}"]
+
+
+def worst_window_mean(t: list[float], y: list[float], t0: float, t1: float, width: float) -> float:
+    """The largest mean of y over back-to-back windows of `width` from t0 to t1."""
+    n = int((t1 - t0) / width + 1e-9)
+    if n < 1:
+        raise WaveformError(f"no whole {width * 1e6:.3g} us window between {t0:.6g} and {t1:.6g} s")
+    return max(mean_over_periods(t, y, t0 + k * width, t0 + (k + 1) * width) for k in range(n))
+
+
+def vdd_first(w: Waveform, ramp_end: float) -> tuple[float, float]:
+    """Highest EN voltage over the run, and the highest windowed mean VDD current from 1 us
+    after the ramp ends. The current must be positive, flowing into VDD."""
+    en_max = max(w["en"])
+    idd = [-x for x in w["idd"]]
+    idd_max = worst_window_mean(w.t, idd, ramp_end + IDD_WINDOW, w.t[-1], IDD_WINDOW)
+    if idd_max <= 0:
+        raise WaveformError(f"the VDD current after the ramp is {idd_max:.4g} A, not a positive current")
+    return en_max, idd_max
+
+
+def cmd_ramp(a: argparse.Namespace) -> None:
+    d = run_dir()
+    starts = []
+    for name in a.case:
+        start, length, tstop = ramp_times(d, name)
+        w = read_wrdata(d / f"ramp_{name}.txt", tstop)
+        starts.append(case_start(w, start + length * min(VDD_MIN, a.vdd) / a.vdd, a.vdd, a.tail, name))
+    ens, idds = [], []
+    for name in a.vddfirst:
+        start, length, tstop = ramp_times(d, name)
+        w = read_wrdata(d / f"ramp_{name}.txt", tstop)
+        en_max, idd_max = vdd_first(w, start + length)
+        print(f"en_{name}_v = {en_max:.5f}")
+        print(f"idd_{name}_ua = {idd_max * 1e6:.6f}")
+        ens.append(en_max)
+        idds.append(idd_max)
+    if starts:
+        print(f"t_ramp_us = {max(starts) * 1e6:.4f}")
+    if ens:
+        print(f"en_vddfirst_v = {max(ens):.5f}")
+        print(f"idd_vddfirst_ua = {max(idds) * 1e6:.6f}")
+    if not starts and not ens:
+        raise WaveformError("no ramp case given")
 
 
 def cmd_steady(a: argparse.Namespace) -> None:
@@ -329,8 +394,8 @@ def steady_from(d: Path, name: str, vdd: float, after: float, count: int, tstop:
 
 
 def supply_shift_c(periods_vdd: list[float], t_minus: float, t_plus: float, dtheta: float) -> tuple[float, float]:
-    """shift_c: (largest - smallest period over the supply points) / |local slope|, in C, and the
-    slope d ln T / d theta in 1/C (second review, case 1: a magnitude, whatever the sign)."""
+    """shift_c: (largest - smallest period over the supply points) / |local slope|, in C, a
+    magnitude whatever the sign, and the slope d ln T / d theta in 1/C."""
     slope = (math.log(t_plus) - math.log(t_minus)) / (2 * dtheta)
     if slope == 0:
         raise WaveformError("the period does not change with temperature: no slope to divide by")
@@ -376,6 +441,13 @@ def mean_over_periods(t: list[float], y: list[float], t0: float, t1: float) -> f
     return area / (t1 - t0)
 
 
+def supply_current(name: str, amps: float) -> float:
+    """A VDD current must flow into VDD: a negative or zero mean is a sign or probe fault."""
+    if not amps > 0:
+        raise WaveformError(f"{name} is {amps:.4g} A, not a positive current")
+    return amps
+
+
 def cmd_supply(a: argparse.Namespace) -> None:
     d = run_dir()
     w = read_wrdata(d / "supply.txt", a.tstop)
@@ -387,10 +459,11 @@ def cmd_supply(a: argparse.Namespace) -> None:
     t0, t1 = rises[-(a.count + 1)], rises[-1]
     idd = [-x for x in w["idd"]]
     icore = [-x for x in w["icore"]]
-    print(f"idd_on_ua = {1e6 * mean_over_periods(w.t, idd, t0, t1):.4f}")
+    on = supply_current("idd_on", mean_over_periods(w.t, idd, t0, t1))
+    off1 = supply_current("idd_off_core_on", mean_over_periods(w.t, idd, a.off1, a.off1 + a.window))
+    off2 = supply_current("idd_off_core_off", mean_over_periods(w.t, idd, a.off2, a.off2 + a.window))
+    print(f"idd_on_ua = {1e6 * on:.4f}")
     print(f"icore_on_ua = {1e6 * mean_over_periods(w.t, icore, t0, t1):.4f}")
-    off1 = mean_over_periods(w.t, idd, a.off1, a.off1 + a.window)
-    off2 = mean_over_periods(w.t, idd, a.off2, a.off2 + a.window)
     print(f"idd_off_core_on_ua = {1e6 * off1:.6f}")
     print(f"idd_off_core_off_ua = {1e6 * off2:.6f}")
     print(f"idd_off_ua = {1e6 * max(off1, off2):.6f}")
@@ -398,8 +471,8 @@ def cmd_supply(a: argparse.Namespace) -> None:
 
 def cmd_conv4(a: argparse.Namespace) -> None:
     d = run_dir()
-    w = read_wrdata(d / "conv4.txt", a.tstop)
-    vals = log_values(d, ["code", "done_seen", "err"])
+    vals = log_values(d, ["code", "done_seen", "err", "tstop_s"])
+    w = read_wrdata(d / "conv4.txt", vals["tstop_s"])
     if vals["done_seen"] != 1:
         raise WaveformError("the conversion control never signalled done")
     if vals["err"] != 0:
@@ -432,7 +505,7 @@ def cmd_conv4(a: argparse.Namespace) -> None:
 
 
 def cmd_loop(a: argparse.Namespace) -> None:
-    """The loop bench's figures, given only at an operating point with I0 in its band (DR-9)."""
+    """The loop bench's figures, given only at an operating point with I0 in its band."""
     d = run_dir()
     v = log_values(d, ["i0_op_ua", "pm_raw_deg", "ugf_raw_mhz", "dc_gain_db", "dc_phase_deg"])
     i0_in_band(v["i0_op_ua"], "loop operating point")
@@ -444,7 +517,7 @@ def cmd_loop(a: argparse.Namespace) -> None:
 
 
 def main(argv: list[str] | None = None) -> int:
-    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap = argparse.ArgumentParser(description="Periods, start-up and supply figures of tareperiod's benches")
     sub = ap.add_subparsers(dest="cmd", required=True)
 
     s = sub.add_parser("steady", help="steady period of one waveform file")
@@ -466,9 +539,15 @@ def main(argv: list[str] | None = None) -> int:
     s = sub.add_parser("restart", help="restart bench: t_restart_us, the worst case")
     s.add_argument("--vdd", type=float, required=True)
     s.add_argument("--tail", type=int, default=3)
-    s.add_argument("case", nargs="+", help="NAME: the deck wrote restart_NAME.txt and printed ten_NAME, "
-                   "or rampstart_NAME and ramplen_NAME for a VDD ramp")
+    s.add_argument("case", nargs="+", help="NAME: the deck wrote restart_NAME.txt and printed ten_NAME and tstop_NAME")
     s.set_defaults(fn=cmd_restart)
+
+    s = sub.add_parser("ramp", help="ramp bench: t_ramp_us, en_vddfirst_v, idd_vddfirst_ua")
+    s.add_argument("--vdd", type=float, required=True)
+    s.add_argument("--tail", type=int, default=3)
+    s.add_argument("--case", nargs="*", default=[], help="ramps with en_lv high: ramp_NAME.txt of up and i0")
+    s.add_argument("--vddfirst", nargs="*", default=[], help="ramps with VDD_CORE at 0 V: ramp_NAME.txt of en and idd")
+    s.set_defaults(fn=cmd_ramp)
 
     s = sub.add_parser("psr", help="psr bench: shift_c")
     s.add_argument("--vdd", type=float, required=True, help="the corner's supply")
@@ -494,7 +573,6 @@ def main(argv: list[str] | None = None) -> int:
     s = sub.add_parser("conv4", help="conv4 bench: code against the waveform's 4 periods")
     s.add_argument("--vcore", type=float, required=True)
     s.add_argument("--tclk", type=float, default=31.25e-9)
-    s.add_argument("--tstop", type=float, required=True)
     s.set_defaults(fn=cmd_conv4)
 
     a = ap.parse_args(argv)

@@ -1,12 +1,4 @@
 #!/usr/bin/env python3
-"""readout.py: `make run`. One 4-period conversion at 27 C on transistors (the conv4 bench at the
-tt corner: tareperiod's schematic with tp_ctrl in ngspice's d_cosim), then the code, the period
-and the temperature it reads.
-
-The temperature is a first-cut reading without trim or curve (those come with the model and
-tools/curve.py): theta = 27 C + ln(T / T_NOM) / SLOPE_NOM, with the nominal period and slope at
-27 C of the typical corner from the psr bench of the sign-off run that the README names.
-"""
 
 from __future__ import annotations
 
@@ -15,8 +7,10 @@ import re
 import subprocess
 import sys
 
-T_NOM_US = 2.75286      # psr bench, tt, 3.3 V (period_v33_us), run of commit 80f4b21
-SLOPE_NOM = -0.0075860  # psr bench, tt: d ln T / d theta, 1/C, the same run
+# Untrimmed reading, theta = 27 C + ln(T / T_NOM) / SLOPE_NOM, until the curve and trim exist.
+# Both figures are the psr bench's at tt and 3.3 V.
+T_NOM_US = 2.75286      # period_v33_us
+SLOPE_NOM = -0.0075860  # d ln T / d theta, 1/C
 TCLK_US = 0.03125
 N = 4
 
