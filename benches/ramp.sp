@@ -1,6 +1,6 @@
 * ramp: VDD ramps from a dead supply, with en_lv already high and with VDD_CORE still at 0 V
-* With en_lv high, VDD ramps in 1 us and in 1 ms; each case runs 50 us past the time VDD enters
-* its operating range (3.0 V, or the corner's VDD if lower), which its start-up counts from.
+* With en_lv high, VDD ramps in 1 us; the start-up counts from the time VDD enters its operating
+* range (3.0 V, or the corner's VDD if lower). The 1 ms ramp with en_lv high is ramp_slow.sp.
 * With VDD_CORE and en_lv at 0 V, VDD ramps in 1 us and in 1 ms and holds for 21 us; EN must stay
 * low and the VDD current at leakage. Every case starts from every node at 0 V (uic).
 .param tr0=1u tr1=2u vcon=1 enon=1
@@ -9,29 +9,34 @@ Vcore vcore 0 {vdd_core*vcon}
 Ven   en_lv 0 pwl(0 0 0.1u 0 0.11u {vdd_core*enon})
 Xdut  vdd 0 vcore en_lv osc_lv tareperiod
 Cosc  osc_lv 0 10f
-* the corner's supply, as a number for the control section
-Vpar  par 0 {vdd}
-Rpar  par 0 1meg
+* the corner's supply and the kit's resistor and capacitor corners, as numbers for the control
+Vsup  sup 0 {vdd}
+Vpar  par 0 {rsh_rhigh / 1360 * cap_cpara}
 .include $ROOT/netlist/tp_core.spice
 .include $ROOT/netlist/tareperiod.spice
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 1n 2n 0 1n uic
-let vsup = @vpar[dc]
+
+* TIMES
+* The en_lv case watches from VDD entering its range for at least 42 us and for 20 us and 4 of
+* the slowest periods at this temperature and process, as in conv4 and restart.
+let vsup = @vsup[dc]
 let vop = vsup
 if vsup > 3.0
   let vop = 3.0
 end
-let stop1us = 1u + 1u * vop / vsup + 50u
-let stop1ms = 1u + 1m * vop / vsup + 50u
-let from1ms = stop1ms - 52u
+let theta = $temp
+let kproc = @vpar[dc]
+let tslow = 2.75u * exp(0.0076 * (27 - theta)) * kproc * 1.5
+let watch = 20u + 4 * tslow
+if watch < 42u
+  let watch = 42u
+end
+let stop1us = 1u + 1u * vop / vsup + watch
 set stop1us = $&stop1us
-set stop1ms = $&stop1ms
-set from1ms = $&from1ms
-destroy all
-save xdut.up xdut.en vdd#branch @n.xdut.xcore.xptat.xr1.nr1[ibody]
+save xdut.up xdut.en vdd vdd#branch @n.xdut.xcore.xptat.xr1.nr1[ibody]
 
 * EN HIGH, VDD IN 1 US
 alterparam tr0 = 1u
@@ -49,19 +54,6 @@ echo "ramplen_ramp1us = 1e-6"
 echo "tstop_ramp1us = $stop1us"
 destroy all
 
-* EN HIGH, VDD IN 1 MS
-alterparam tr0 = 1u
-alterparam tr1 = 1001u
-reset
-tran 2n $stop1ms $from1ms 5n uic
-let up = v(xdut.up)
-let i0 = -@n.xdut.xcore.xptat.xr1.nr1[ibody]
-wrdata ramp_ramp1ms.txt up i0
-echo "rampstart_ramp1ms = 1e-6"
-echo "ramplen_ramp1ms = 1e-3"
-echo "tstop_ramp1ms = $stop1ms"
-destroy all
-
 * VDD_CORE AT 0 V, VDD IN 1 US
 alterparam tr0 = 1u
 alterparam tr1 = 2u
@@ -70,8 +62,9 @@ alterparam enon = 0
 reset
 tran 2n 23u 0 5n uic
 let en = v(xdut.en)
+let vd = v(vdd)
 let idd = i(vdd)
-wrdata ramp_vddfirst1us.txt en idd
+wrdata ramp_vddfirst1us.txt en vd idd
 echo "rampstart_vddfirst1us = 1e-6"
 echo "ramplen_vddfirst1us = 1e-6"
 echo "tstop_vddfirst1us = 23e-6"
@@ -84,8 +77,9 @@ alterparam tr1 = 1001u
 reset
 tran 10n 1022u 0 50n uic
 let en = v(xdut.en)
+let vd = v(vdd)
 let idd = i(vdd)
-wrdata ramp_vddfirst1ms.txt en idd
+wrdata ramp_vddfirst1ms.txt en vd idd
 echo "rampstart_vddfirst1ms = 1e-6"
 echo "ramplen_vddfirst1ms = 1e-3"
 echo "tstop_vddfirst1ms = 1022e-6"

@@ -486,46 +486,48 @@ def test_ramp_counts_from_3v0_or_the_corners_vdd(tmp_path):
     assert first_whole_period_end(rises, 2.6e-6, 11e-6) == pytest.approx(16.4e-6)
 
 
-def vdd_first_rows(en_peak: float, idd_after: float, idd_bump: float = 0.0) -> list[tuple[float, float, float]]:
-    """A 1 us ramp from 1 us to 23 us; EN peaks at 2 us; VDD current 10 uA in the ramp, then
-    idd_after, with idd_bump added from 10 to 11 us. idd is i(vdd), negative into VDD."""
+def vdd_first(en_peak: float, idd_after: float, idd_bump: float = 0.0) -> list[tuple[float, float, float, float]]:
+    """A 1 us ramp to 3.3 V from 1 us, held to 23 us; EN peaks at 1.5 us; VDD current 10 uA in the
+    ramp, then idd_after, with idd_bump added from 10 to 11 us. idd is i(vdd), negative into VDD."""
     rows = []
     for k in range(2301):
         t = k * 1e-8
-        en = en_peak * max(0.0, 1 - abs(t - 2e-6) / 1e-6)
+        vd = 3.3 * min(1.0, max(0.0, t - 1e-6) / 1e-6)
+        en = en_peak * max(0.0, 1 - abs(t - 1.5e-6) / 0.5e-6)
         idd = 10e-6 if 1e-6 <= t <= 2e-6 else idd_after
         if 10e-6 <= t < 11e-6:
             idd += idd_bump
-        rows.append((t, en, -idd))
+        rows.append((t, en, vd, -idd))
     return rows
 
 
 def test_vdd_first_known_answers_in_both_orders(tmp_path):
     write_log(tmp_path / "run.log", {"rampstart_p": 1e-6, "ramplen_p": 1e-6, "tstop_p": 23e-6,
                                      "rampstart_q": 1e-6, "ramplen_q": 1e-6, "tstop_q": 23e-6})
-    a = vdd_first_rows(0.30, 5e-9)
-    b = vdd_first_rows(0.05, 5e-9, idd_bump=2e-6)
+    a = vdd_first(0.30, 5e-9)
+    b = vdd_first(0.05, 5e-9, idd_bump=2e-6)
     for first, second in ((a, b), (b, a)):
-        write_wave(tmp_path / "ramp_p.txt", ["en", "idd"], first)
-        write_wave(tmp_path / "ramp_q.txt", ["en", "idd"], second)
+        write_wave(tmp_path / "ramp_p.txt", ["en", "vd", "idd"], first)
+        write_wave(tmp_path / "ramp_q.txt", ["en", "vd", "idd"], second)
         r = post(tmp_path, ["ramp", "--vdd", "3.3", "--vddfirst", "p", "q"])
         f = figures(r.stdout)
         assert r.returncode == 0
         assert f["en_vddfirst_v"] == pytest.approx(0.30, rel=1e-3)
+        assert f["vdd_at_en_p_v" if first is a else "vdd_at_en_q_v"] == pytest.approx(1.65, rel=1e-3)
         # the ramp's 10 uA is left out; the bump of 2 uA over one 1 us window is not
         assert f["idd_vddfirst_ua"] == pytest.approx(2.005, rel=1e-2)
 
 
 def test_vdd_first_negative_current_fails(tmp_path):
     write_log(tmp_path / "run.log", {"rampstart_p": 1e-6, "ramplen_p": 1e-6, "tstop_p": 23e-6})
-    write_wave(tmp_path / "ramp_p.txt", ["en", "idd"], vdd_first_rows(0.1, -5e-9))
+    write_wave(tmp_path / "ramp_p.txt", ["en", "vd", "idd"], vdd_first(0.1, -5e-9))
     r = post(tmp_path, ["ramp", "--vdd", "3.3", "--vddfirst", "p"])
     assert r.returncode != 0 and "idd_vddfirst_ua" not in r.stdout and "not a positive current" in r.stderr
 
 
 def test_vdd_first_without_en_fails(tmp_path):
     write_log(tmp_path / "run.log", {"rampstart_p": 1e-6, "ramplen_p": 1e-6, "tstop_p": 23e-6})
-    write_wave(tmp_path / "ramp_p.txt", ["idd"], [(t, i) for t, _, i in vdd_first_rows(0.1, 5e-9)])
+    write_wave(tmp_path / "ramp_p.txt", ["vd", "idd"], [(t, v, i) for t, _, v, i in vdd_first(0.1, 5e-9)])
     r = post(tmp_path, ["ramp", "--vdd", "3.3", "--vddfirst", "p"])
     assert r.returncode != 0 and "en_vddfirst_v" not in r.stdout
 

@@ -345,15 +345,16 @@ def worst_window_mean(t: list[float], y: list[float], t0: float, t1: float, widt
     return max(mean_over_periods(t, y, t0 + k * width, t0 + (k + 1) * width) for k in range(n))
 
 
-def vdd_first(w: Waveform, ramp_end: float) -> tuple[float, float]:
-    """Highest EN voltage over the run, and the highest windowed mean VDD current from 1 us
-    after the ramp ends. The current must be positive, flowing into VDD."""
-    en_max = max(w["en"])
+def vdd_first(w: Waveform, ramp_end: float) -> tuple[float, float, float]:
+    """Highest EN voltage over the run and VDD at that time, and the highest windowed mean VDD
+    current from 1 us after the ramp ends. The current must be positive, flowing into VDD."""
+    en = w["en"]
+    k = max(range(len(en)), key=en.__getitem__)
     idd = [-x for x in w["idd"]]
     idd_max = worst_window_mean(w.t, idd, ramp_end + IDD_WINDOW, w.t[-1], IDD_WINDOW)
     if idd_max <= 0:
         raise WaveformError(f"the VDD current after the ramp is {idd_max:.4g} A, not a positive current")
-    return en_max, idd_max
+    return en[k], w["vd"][k], idd_max
 
 
 def cmd_ramp(a: argparse.Namespace) -> None:
@@ -367,8 +368,9 @@ def cmd_ramp(a: argparse.Namespace) -> None:
     for name in a.vddfirst:
         start, length, tstop = ramp_times(d, name)
         w = read_wrdata(d / f"ramp_{name}.txt", tstop)
-        en_max, idd_max = vdd_first(w, start + length)
+        en_max, vdd_at, idd_max = vdd_first(w, start + length)
         print(f"en_{name}_v = {en_max:.5f}")
+        print(f"vdd_at_en_{name}_v = {vdd_at:.5f}")
         print(f"idd_{name}_ua = {idd_max * 1e6:.6f}")
         ens.append(en_max)
         idds.append(idd_max)
@@ -546,7 +548,7 @@ def main(argv: list[str] | None = None) -> int:
     s.add_argument("--vdd", type=float, required=True)
     s.add_argument("--tail", type=int, default=3)
     s.add_argument("--case", nargs="*", default=[], help="ramps with en_lv high: ramp_NAME.txt of up and i0")
-    s.add_argument("--vddfirst", nargs="*", default=[], help="ramps with VDD_CORE at 0 V: ramp_NAME.txt of en and idd")
+    s.add_argument("--vddfirst", nargs="*", default=[], help="ramps with VDD_CORE at 0 V: ramp_NAME.txt of en, vd and idd")
     s.set_defaults(fn=cmd_ramp)
 
     s = sub.add_parser("psr", help="psr bench: shift_c")
