@@ -1,12 +1,3 @@
-# tareperiod: build and test.
-#   make schematics xschem/src/<cell>.py (device tables) -> xschem/<cell>.sch, .sym (committed)
-#   make netlists   xschem leaf cells -> build/netlist/<cell>.spice
-#   make cosim      tp_ctrl for ngspice's d_cosim (Icarus) -> build/tb/tp_ctrl_cosim.vvp
-#   make logic      the conversion-control bench (prints failures = N)
-#   make kat        known-answer tests of the measurement code (pytest)
-#   make run        one 4-period conversion at 27 C on transistors: code, period, temperature
-#   make test       what CI runs: all of the above, then the sign-off and its pending list
-
 SHELL       := /bin/bash
 PDK_ROOT    ?= /opt/pdk
 export PDK_ROOT
@@ -19,7 +10,7 @@ CELLS       := tp_ptat tp_opamp tp_mirror tp_thresh tp_comp tp_startup tp_lvl
 NETLISTS    := $(CELLS:%=build/netlist/%.spice)
 XSCHEM      := xschem -n -s -q -x --rcfile xschemrc
 
-.PHONY: all schematics netlists cosim logic kat run test signoff pending clean
+.PHONY: all schematics netlists cosim logic kat run test signoff pending crossings clean
 
 all: netlists cosim
 
@@ -65,6 +56,14 @@ pending:
 
 test: netlists cosim kat
 	signoff run -j $(NPROC) signoff/tareperiod.toml; rc=$$?; $(MAKE) -s pending; exit $$rc
+
+# Crossings of the ranges, once outside CI: each block's shortest bench at the slow corner and at
+# the three crossing corners of crossings/crossings.toml.
+CROSS_BENCHES := loop switches startup supply conv4
+CROSS_CORNERS := slow,fast_low,ss_bcs,ff_wcs
+
+crossings: netlists cosim
+	signoff sim -j $(NPROC) crossings/crossings.toml $(CROSS_BENCHES) --corner $(CROSS_CORNERS) --out build/crossings
 
 clean:
 	rm -rf build
