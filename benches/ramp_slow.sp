@@ -11,6 +11,9 @@ Vsup  sup 0 {vdd}
 Vpar  par 0 {rsh_rhigh / 1360 * cap_cpara}
 .include $ROOT/netlist/tp_core.spice
 .include $ROOT/netlist/tareperiod.spice
+* KLU, 40 iterations a step and a 10 ns step limit keep this run near 9 minutes at fast with
+* the same figures to 1e-5; a 20 ns limit stops on an npn13G2 in tp_thresh near VDD = 1 V.
+.option klu itl4=40
 .control
 set num_threads=1
 set wr_singlescale
@@ -36,7 +39,7 @@ set from = $&from
 
 * The oscillator comes alive near 1.8 V, some 500 us into the ramp, and costs most of the run.
 save xdut.up @n.xdut.xcore.xptat.xr1.nr1[ibody]
-tran 2n $stop $from 5n uic
+tran 2n $stop $from 10n uic
 let up = v(xdut.up)
 * ibody reads negative for a current from nb into nq
 let i0 = -@n.xdut.xcore.xptat.xr1.nr1[ibody]
