@@ -13,7 +13,7 @@ Cosc  osc_lv 0 10f
 Vpar  par 0 {rsh_rhigh / 1360 * cap_cpara}
 .include $ROOT/netlist/tp_core.spice
 .include $ROOT/netlist/tareperiod.spice
-* KLU and 40 iterations a step cut this run by about a third.
+* KLU and 40 iterations a step shorten the run, as in ramp_slow.sp.
 .option klu itl4=40
 .control
 set num_threads=1
