@@ -1,62 +1,99 @@
 """tp_comp: the continuous-time comparator and its threshold switches (device table for tools/schgen.py, which draws xschem/tp_comp.sch and .sym)."""
 
-from schgen import cmim, nmos as N, pmos as P  # noqa: F401
+from schgen import cmim, rhigh, nmos as N, pmos as P  # noqa: F401
 
 
 CELL = "tp_comp"
 ABOUT = "comparator with threshold switches"
 NT = 5
 DEVICES = []
-DEVICES += [P('MPen', 'pce', 'ENB', 'pc', '0.5u', '0.45u', 'gate-path pass pc -> pce while enabled; carries no DC, so no drop in the units'),
-     P('MPoff', 'pce', 'EN', 'VDD', '0.5u', '0.45u', 'EN low: local cascode gates to VDD, every unit copy off')]
+
+# TAIL AND CASCODE BIAS
 for k in range(NT):
-    DEVICES += [P(f'MPut{k}', f'xt{k}', 'pg', 'VDD', '2u', '10u', f'tail unit {k+1}/5: project PTAT unit; 5 I0 (5 uA tt, 11 uA fast) sets gm and speed'),
-     P(f'MPct{k}', 'cs', 'pce', f'xt{k}', '2u', '2u', 'tail cascode: project unit size; keeps gm (and td) independent of VDD')]
+    DEVICES += [P(f'MPut{k}', f'xt{k}', 'pg', 'VDD', '2u', '10u', f'tail unit {k+1} of 5: 5 I0 for gm'),
+     P(f'MPct{k}', 'cs', 'pc', f'xt{k}', '2u', '2u', 'tail cascode: td independent of VDD')]
 DEVICES += [P('MPub', 'xb', 'pg', 'VDD', '2u', '10u', 'vbn bias: one PTAT unit'),
-     P('MPcb', 'vbn', 'pce', 'xb', '2u', '2u', 'vbn bias: unit cascode'),
-     N('MNb1', 'vbn', 'vbn', 'nb1', '1u', '1u', 'vbn = 2 Vgs (~1.5 V): VSS-referenced gate for the NMOS cascodes'),
+     P('MPcb', 'vbn', 'pc', 'xb', '2u', '2u', 'vbn bias: unit cascode'),
+     N('MNb1', 'vbn', 'vbn', 'nb1', '1u', '1u', 'vbn = 2 Vgs, VSS-referenced'),
      N('MNb2', 'nb1', 'nb1', 'VSS', '1u', '1u', 'vbn stack, lower diode'),
      N('MNvb', 'vbn', 'ENB', 'VSS', '0.3u', '0.45u', 'power-down: vbn to VSS')]
-DEVICES += [P('MP1', 'a', 'vc', 'cs', '12u', '0.5u', 'input pair (vc): wide, short, near weak inversion for gm (12/V at fast); bulk to source: headroom at 1.61 V, slow', b='cs'),
-     P('MP2', 'b', 'vth', 'cs', '12u', '0.5u', 'input pair (threshold side), matches MP1; its gate charge is the vh/vl kick', b='cs'),
-     N('MN1', 'a', 'a', 'VSS', '1u', '0.5u', 'diode load: VSS-referenced, symmetric, so no VDD-dependent offset'),
+
+# INPUT STAGE AND GAIN NODES
+DEVICES += [P('MP1', 'a', 'vc', 'cs', '12u', '0.5u', 'input pair: near weak inversion for gm; bulk to source for headroom', b='cs'),
+     P('MP2', 'b', 'vth', 'cs', '12u', '0.5u', 'input pair, matches MP1', b='cs'),
+     N('MN1', 'a', 'a', 'VSS', '1u', '0.5u', 'diode load, VSS-referenced'),
      N('MN2', 'b', 'b', 'VSS', '1u', '0.5u', 'diode load, matches MN1'),
-     N('MN1x', 'a', 'b', 'VSS', '0.75u', '0.5u', 'cross-coupled: alpha = 0.75 < 1, gain x4 with no hysteresis'),
-     N('MN2x', 'b', 'a', 'VSS', '0.75u', '0.5u', 'cross-coupled, alpha = 0.75'),
-     N('MN6', 'x6', 'a', 'VSS', '1u', '0.5u', '1:1 copy of the a diode current'),
-     N('MN6c', 'p', 'vbn', 'x6', '1u', '0.45u', 'NMOS cascode: copy independent of VDD (p follows VDD)'),
-     P('MP6', 'y6', 'p', 'VDD', '1u', '0.5u', 'PMOS mirror diode; small for little capacitance on p'),
-     P('MP6c', 'p', 'pce', 'y6', '1u', '0.45u', 'PMOS cascode (gate pce), matches MP7c'),
+     N('MN1x', 'a', 'b', 'VSS', '0.75u', '0.5u', 'cross-coupled, alpha 0.75: gain x4, no hysteresis'),
+     N('MN2x', 'b', 'a', 'VSS', '0.75u', '0.5u', 'cross-coupled, alpha 0.75'),
+     N('MN6', 'x6', 'a', 'VSS', '1u', '0.5u', '1:1 copy of I(a)'),
+     N('MN6c', 'p', 'vbn', 'x6', '1u', '0.45u', 'cascode: copy independent of VDD'),
+     P('MP6', 'y6', 'p', 'VDD', '1u', '0.5u', 'mirror diode; small for little capacitance on p'),
+     P('MP6c', 'p', 'pc', 'y6', '1u', '0.45u', 'cascode, matches MP7c'),
      P('MP7', 'y7', 'p', 'VDD', '1u', '0.5u', 'I(a) copy into r'),
-     P('MP7c', 'r', 'pce', 'y7', '1u', '0.45u', 'cascode: the r current balance does not move with VDD'),
-     N('MN7', 'r', 'b', 'VSS', '1u', '0.5u', 'I(b) copy out of r; Vds = r, VSS-referenced'),
-     P('MP8', 'u', 'p', 'VDD', '1u', '0.5u', 'I(a) copy into u; Vsd = VDD - u, VDD-referenced'),
+     P('MP7c', 'r', 'pc', 'y7', '1u', '0.45u', 'cascode: r balance independent of VDD'),
+     N('MN7', 'r', 'b', 'VSS', '1u', '0.5u', 'I(b) copy out of r'),
+     P('MP8', 'u', 'p', 'VDD', '1u', '0.5u', 'I(a) copy into u'),
      N('MN8', 'x8', 'b', 'VSS', '1u', '0.5u', 'I(b) copy out of u'),
-     N('MN8c', 'u', 'vbn', 'x8', '1u', '0.45u', 'NMOS cascode: the u current balance does not move with VDD'),
-     N('MNcr', 'r', 'r', 'VSS', '0.3u', '1u', 'clamp: r high level ~1.2 V above VSS, far above the MN5 trip, VDD-independent'),
-     P('MPcu', 'u', 'u', 'VDD', '0.3u', '1u', 'clamp: u low level ~1.5 V below VDD, VDD-referenced'),
+     N('MN8c', 'u', 'vbn', 'x8', '1u', '0.45u', 'cascode: u balance independent of VDD'),
+     N('MNcr', 'r', 'r', 'VSS', '0.3u', '1u', 'clamp: r high level ~1.2 V above VSS'),
+     P('MPcu', 'u', 'u', 'VDD', '0.3u', '1u', 'clamp: u low level ~1.5 V below VDD'),
      N('MNa', 'a', 'ENB', 'VSS', '0.3u', '0.45u', 'power-down: a to VSS'),
      N('MNb', 'b', 'ENB', 'VSS', '0.3u', '0.45u', 'power-down: b to VSS'),
      P('MPp', 'p', 'EN', 'VDD', '0.3u', '0.45u', 'power-down: p to VDD'),
      N('MNr', 'r', 'ENB', 'VSS', '0.3u', '0.45u', 'power-down: r to VSS'),
-     P('MPu', 'u', 'EN', 'VDD', '0.3u', '0.45u', 'power-down: u to VDD'),
-     N('MN5', 'o3', 'r', 'VSS', '1u', '0.45u', 'push-pull pull-down; gate swing 0..1.2 V VSS-referenced: fast o3 edge, no static current'),
-     P('MP5', 'o3', 'u', 'VDD', '1u', '0.45u', 'push-pull pull-up; gate swing VDD..VDD-1.5 V, VDD-referenced'),
-     P('MPo3', 'o3', 'EN', 'VDD', '0.3u', '0.45u', 'power-down: o3 to VDD, so up is low'),
-     N('MNi1', 'n1', 'o3', 'VSS', '1u', '0.45u', 'INV1: small gate on o3'),
+     P('MPu', 'u', 'EN', 'VDD', '0.3u', '0.45u', 'power-down: u to VDD')]
+
+# OUTPUT STAGE
+DEVICES += [N('MN5', 'o3', 'r', 'VSS', '1u', '0.45u', 'push-pull pull-down, gate swing VSS-referenced'),
+     P('MP5', 'o3', 'u', 'VDD', '1u', '0.45u', 'push-pull pull-up, gate swing VDD-referenced'),
+     P('MPo3', 'o3', 'EN', 'VDD', '0.3u', '0.45u', 'power-down: o3 to VDD, so up is low')]
+
+# PHASES
+# upb switches the vc side of both mirrors from n1 behind an RC delay; up and dumpb gate n2
+# and n1 with a longer RC copy, so each steering pair breaks before it makes on both edges.
+# Keep the delays resistive and each NAND's tied-input transfer equal to the inverter it stands
+# for: at DC every gate then sees its input twice and acts as that inverter, the steering stays
+# a smooth function of o3 two or three stages deep, and the enabled operating point of the loop
+# bench converges. With inverter-chain delays it did not.
+DEVICES += [N('MNi1', 'n1', 'o3', 'VSS', '1u', '0.45u', 'INV1: small gate on o3'),
      P('MPi1', 'n1', 'o3', 'VDD', '2u', '0.45u', 'INV1'),
-     N('MNi2', 'n2', 'n1', 'VSS', '1u', '0.45u', 'INV2'),
-     P('MPi2', 'n2', 'n1', 'VDD', '2u', '0.45u', 'INV2'),
-     N('MNi3', 'up', 'n2', 'VSS', '2u', '0.45u', 'INV3 drives up (~25 fF: 4 mirror switch gates + tp_lvl)'),
-     P('MPi3', 'up', 'n2', 'VDD', '4u', '0.45u', 'INV3'),
-     N('MNi4', 'upb', 'n1', 'VSS', '2u', '0.45u', 'INV4 drives upb (~20 fF)'),
-     P('MPi4', 'upb', 'n1', 'VDD', '4u', '0.45u', 'INV4'),
-     N('MNsh', 'vth', 'n1', 'vh', '0.5u', '0.45u', 'vth = vh while up = 1; gate at VDD passes 1.51 V; small: little kick'),
-     N('MNsl', 'vth', 'n2', 'vl', '0.5u', '0.45u', 'vth = vl while up = 0 (and while EN is low)')]
+     N('MNi2', 'n2', 'n1', 'VSS', '2u', '0.45u', 'INV2'),
+     P('MPi2', 'n2', 'n1', 'VDD', '4u', '0.45u', 'INV2'),
+     rhigh('Rd1', 'n1', 'n1a', '0.5u', '8u', '24 kohm into ~40 fF of gates: upb after dumpb and up'),
+     rhigh('Rd2', 'n1a', 'n1b', '0.5u', '8u', '24 kohm into ~30 fF: dumpb and up after upb'),
+     N('MNi4', 'upb', 'n1a', 'VSS', '2u', '0.45u', 'upb: drives the vc switches (~15 fF)'),
+     P('MPi4', 'upb', 'n1a', 'VDD', '4u', '0.45u', 'INV upb'),
+     N('MNi3', 'n2b', 'n1b', 'VSS', '2u', '0.45u', 'n2b: delayed copy of n2, same size'),
+     P('MPi3', 'n2b', 'n1b', 'VDD', '4u', '0.45u', 'INV n2b'),
+     N('MNup1', 'up', 'n2', 'xu', '8u', '0.45u', 'up = /(n2 . n2b), as a 4u/8u INV; ~30 fF'),
+     N('MNup2', 'xu', 'n2b', 'VSS', '8u', '0.45u', 'NAND up'),
+     P('MPup1', 'up', 'n2', 'VDD', '4u', '0.45u', 'NAND up'),
+     P('MPup2', 'up', 'n2b', 'VDD', '4u', '0.45u', 'NAND up'),
+     N('MNd1', 'dumpb', 'n1', 'xd', '4u', '0.45u', 'dumpb = /(n1 . n1b), as a 2u/4u INV'),
+     N('MNd2', 'xd', 'n1b', 'VSS', '4u', '0.45u', 'NAND dumpb'),
+     P('MPd1', 'dumpb', 'n1', 'VDD', '2u', '0.45u', 'NAND dumpb'),
+     P('MPd2', 'dumpb', 'n1b', 'VDD', '2u', '0.45u', 'NAND dumpb')]
+
+# THRESHOLD SWITCHES
+# gh follows n1 through 30 kohm, with a diode-connected NMOS back to n1: it falls at once and
+# rises late, so at the VL crossing MNsl, whose gate gl falls with n1, turns off first. At the
+# VH crossing gl rises only after the delayed n1a, well after gh has fallen. At DC gh equals n1,
+# and keep it so: the operating point of the enabled sensor was found in every sample only
+# with MNsh on n1 or its DC equal, and with the resistor at 30 kohm rather than 100.
+DEVICES += [rhigh('Rgh', 'n1', 'gh', '0.5u', '10u', '30 kohm: slow rise of gh'),
+     N('MNgh', 'gh', 'gh', 'n1', '2u', '0.45u', 'diode: fast fall of gh'),
+     cmim('Cgh', 'gh', 'VSS', '5.8u', '5.8u', '50 fF: ~1.5 ns with Rgh'),
+     N('MNl1', 'gl', 'n1', 'VSS', '2u', '0.45u', 'gl = /(n1 + n1a); strong pull-down: falls with n1'),
+     N('MNl2', 'gl', 'n1a', 'VSS', '2u', '0.45u', 'NOR gl'),
+     P('MPl1', 'yl', 'n1', 'VDD', '4u', '0.45u', 'NOR gl'),
+     P('MPl2', 'gl', 'n1a', 'yl', '4u', '0.45u', 'NOR gl'),
+     N('MNsh', 'vth', 'gh', 'vh', '0.5u', '0.45u', 'vth = vh; small for little kick'),
+     N('MNsl', 'vth', 'gl', 'vl', '0.5u', '0.45u', 'vth = vl, also while EN is low')]
+
 PORTS = [('VDD', 'inout'), ('VSS', 'inout'), ('EN', 'in'), ('ENB', 'in'), ('pg', 'in'), ('pc', 'in'),
-      ('vc', 'in'), ('vh', 'in'), ('vl', 'in'), ('up', 'out'), ('upb', 'out')]
+      ('vc', 'in'), ('vh', 'in'), ('vl', 'in'), ('up', 'out'), ('upb', 'out'), ('dumpb', 'out')]
 NOTES = ['tp_comp: continuous-time comparator; up = 1 while vc < vth; vth = vh while up = 1, vl while up = 0 (the threshold switch is the only hysteresis).',
-      'Chain: PMOS pair (5 PTAT units) -> NMOS diode + cross-coupled loads (a, b) -> cascoded copies -> r (VSS-referenced) and u (VDD-referenced)',
-      'high-gain nodes with clamps -> push-pull MN5/MP5 -> o3 -> inverters. Every slow node swings between levels referred to the rail of its trip device,',
-      'so td does not follow VDD; the only rail-to-rail node (o3) is driven hard. EN low: every branch off, up = 0, upb = VDD, vth = vl.',
-      'Loads: 6 unit gates on pg, 6 cascode gates on pce (one gate-path switch on pc).']
+      'Chain: PMOS pair (5 PTAT units) -> diode and cross-coupled loads -> cascoded copies -> r (VSS-referenced) and u (VDD-referenced)',
+      '-> push-pull MN5/MP5 -> o3 -> phases. Slow nodes swing between levels referred to the rail of their trip device, so td does not follow VDD.',
+      'upb switches the vc side of both mirrors; up (source dump) and dumpb (sink dump) bracket it. EN low: every branch off,',
+      'pc = VDD from tp_ptat, up = 0, upb = dumpb = VDD, vth = vl.']
