@@ -75,20 +75,27 @@ DEVICES += [N('MNi1', 'n1', 'o3', 'VSS', '1u', '0.45u', 'INV1: small gate on o3'
      P('MPd2', 'dumpb', 'n1b', 'VDD', '2u', '0.45u', 'NAND dumpb')]
 
 # THRESHOLD SWITCHES
-# gh follows n1 through 30 kohm, with a diode-connected NMOS back to n1: it falls at once and
-# rises late, so at the VL crossing MNsl, whose gate gl falls with n1, turns off first. At the
-# VH crossing gl rises only after the delayed n1a, well after gh has fallen. At DC gh equals n1,
-# and keep it so: the operating point of the enabled sensor was found in every sample only
-# with MNsh on n1 or its DC equal, and with the resistor at 30 kohm rather than 100.
-DEVICES += [rhigh('Rgh', 'n1', 'gh', '0.5u', '10u', '30 kohm: slow rise of gh'),
+# gh follows n1 through 30 kohm, with a diode-connected NMOS back to n1 for a fast fall. Its
+# rise waits for gl: MPgi joins gh to n1 only once gl is low, so at the VL crossing MNsl turns
+# off first and MNsh follows a few hundred ps later, whatever the corner. At the VH crossing gl
+# rises only after the delayed n1a, well after gh has fallen. While vth floats between the two,
+# MNdv on glb returns the charge that MNsl's falling gate takes from it; without it vth fell
+# 47 mV at slow and the comparator turned back. At DC gh equals n1, and keep it so: with MNsh on any
+# other DC level, or beside a PMOS to vh, the operating point of the enabled sensor was not
+# found in some corners and samples.
+DEVICES += [rhigh('Rgh', 'n1', 'gh', '0.5u', '10u', '30 kohm: slow rise of gh until gl falls'),
      N('MNgh', 'gh', 'gh', 'n1', '2u', '0.45u', 'diode: fast fall of gh'),
+     P('MPgi', 'gh', 'gl', 'n1', '1u', '0.45u', 'gh to n1 once gl is low'),
      cmim('Cgh', 'gh', 'VSS', '5.8u', '5.8u', '50 fF: ~1.5 ns with Rgh'),
      N('MNl1', 'gl', 'n1', 'VSS', '2u', '0.45u', 'gl = /(n1 + n1a); strong pull-down: falls with n1'),
      N('MNl2', 'gl', 'n1a', 'VSS', '2u', '0.45u', 'NOR gl'),
      P('MPl1', 'yl', 'n1', 'VDD', '4u', '0.45u', 'NOR gl'),
      P('MPl2', 'gl', 'n1a', 'yl', '4u', '0.45u', 'NOR gl'),
      N('MNsh', 'vth', 'gh', 'vh', '0.5u', '0.45u', 'vth = vh; small for little kick'),
-     N('MNsl', 'vth', 'gl', 'vl', '0.5u', '0.45u', 'vth = vl, also while EN is low')]
+     N('MNsl', 'vth', 'gl', 'vl', '0.5u', '0.45u', 'vth = vl, also while EN is low'),
+     N('MNgb', 'glb', 'gl', 'VSS', '0.5u', '0.45u', 'glb = /gl, for the dummy'),
+     P('MPgb', 'glb', 'gl', 'VDD', '1u', '0.45u', 'INV glb'),
+     N('MNdv', 'vth', 'glb', 'vth', '0.25u', '0.45u', 'dummy: half of MNsl')]
 
 PORTS = [('VDD', 'inout'), ('VSS', 'inout'), ('EN', 'in'), ('ENB', 'in'), ('pg', 'in'), ('pc', 'in'),
       ('vc', 'in'), ('vh', 'in'), ('vl', 'in'), ('up', 'out'), ('upb', 'out'), ('dumpb', 'out')]
