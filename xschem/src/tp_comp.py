@@ -49,12 +49,10 @@ DEVICES += [N('MN5', 'o3', 'r', 'VSS', '1u', '0.45u', 'push-pull pull-down, gate
      P('MPo3', 'o3', 'EN', 'VDD', '0.3u', '0.45u', 'power-down: o3 to VDD, so up is low')]
 
 # PHASES
-# upb switches the vc side of both mirrors from n1 behind an RC delay; up and dumpb gate n2
-# and n1 with a longer RC copy, so each steering pair breaks before it makes on both edges.
-# Keep the delays resistive and each NAND's tied-input transfer equal to the inverter it stands
-# for: at DC every gate then sees its input twice and acts as that inverter, the steering stays
-# a smooth function of o3 two or three stages deep, and the enabled operating point of the loop
-# bench converges. With inverter-chain delays it did not.
+# upb switches the vc side of both mirrors after an RC delay, and up and dumpb switch the dumps
+# from n2 and n1 gated with a longer RC copy, so each pair breaks before it makes. Keep the
+# delays resistive and each NAND sized as the inverter it replaces. At DC the gates then act as
+# those inverters and the enabled operating point converges, which it did not with gate delays.
 DEVICES += [N('MNi1', 'n1', 'o3', 'VSS', '1u', '0.45u', 'INV1: small gate on o3'),
      P('MPi1', 'n1', 'o3', 'VDD', '2u', '0.45u', 'INV1'),
      N('MNi2', 'n2', 'n1', 'VSS', '2u', '0.45u', 'INV2'),
@@ -75,18 +73,14 @@ DEVICES += [N('MNi1', 'n1', 'o3', 'VSS', '1u', '0.45u', 'INV1: small gate on o3'
      P('MPd2', 'dumpb', 'n1b', 'VDD', '2u', '0.45u', 'NAND dumpb')]
 
 # THRESHOLD SWITCHES
-# gh follows n1 through 30 kohm, with a diode-connected NMOS back to n1 for a fast fall. Its
-# rise waits for gl: MPgi joins gh to n1 only once gl is low, so at the VL crossing MNsl turns
-# off first and MNsh follows a few hundred ps later, whatever the corner. At the VH crossing gl
-# rises only after the delayed n1a, well after gh has fallen. While vth floats between the two,
-# MNdv on glb returns the charge that MNsl's falling gate takes from it; without it vth fell
-# 47 mV at slow and the comparator turned back. At DC gh equals n1, and keep it so: with MNsh on any
-# other DC level, or beside a PMOS to vh, the operating point of the enabled sensor was not
-# found in some corners and samples.
-DEVICES += [rhigh('Rgh', 'n1', 'gh', '0.5u', '10u', '30 kohm: slow rise of gh until gl falls'),
+# gh falls with n1 through the diode MNgh but rises only once gl is low, so MNsl always turns off
+# first. Rgh keeps gh equal to n1 at DC, which the operating point needs. MNdv returns the charge
+# that the falling gate of MNsl takes from the floating vth, which otherwise fell 47 mV at slow
+# and turned the comparator back.
+DEVICES += [rhigh('Rgh', 'n1', 'gh', '0.5u', '10u', '30 kohm: gh = n1 at DC; 100 kohm lost the op'),
      N('MNgh', 'gh', 'gh', 'n1', '2u', '0.45u', 'diode: fast fall of gh'),
-     P('MPgi', 'gh', 'gl', 'n1', '1u', '0.45u', 'gh to n1 once gl is low'),
-     cmim('Cgh', 'gh', 'VSS', '5.8u', '5.8u', '50 fF: ~1.5 ns with Rgh'),
+     P('MPgi', 'gh', 'gl', 'n1', '1u', '0.45u', 'interlock: gh to n1 once gl is low'),
+     cmim('Cgh', 'gh', 'VSS', '5.8u', '5.8u', '50 fF: gh holds until MPgi'),
      N('MNl1', 'gl', 'n1', 'VSS', '2u', '0.45u', 'gl = /(n1 + n1a); strong pull-down: falls with n1'),
      N('MNl2', 'gl', 'n1a', 'VSS', '2u', '0.45u', 'NOR gl'),
      P('MPl1', 'yl', 'n1', 'VDD', '4u', '0.45u', 'NOR gl'),
@@ -99,8 +93,7 @@ DEVICES += [rhigh('Rgh', 'n1', 'gh', '0.5u', '10u', '30 kohm: slow rise of gh un
 
 PORTS = [('VDD', 'inout'), ('VSS', 'inout'), ('EN', 'in'), ('ENB', 'in'), ('pg', 'in'), ('pc', 'in'),
       ('vc', 'in'), ('vh', 'in'), ('vl', 'in'), ('up', 'out'), ('upb', 'out'), ('dumpb', 'out')]
-NOTES = ['tp_comp: continuous-time comparator; up = 1 while vc < vth; vth = vh while up = 1, vl while up = 0 (the threshold switch is the only hysteresis).',
-      'Chain: PMOS pair (5 PTAT units) -> diode and cross-coupled loads -> cascoded copies -> r (VSS-referenced) and u (VDD-referenced)',
-      '-> push-pull MN5/MP5 -> o3 -> phases. Slow nodes swing between levels referred to the rail of their trip device, so td does not follow VDD.',
-      'upb switches the vc side of both mirrors; up (source dump) and dumpb (sink dump) bracket it. EN low: every branch off,',
-      'pc = VDD from tp_ptat, up = 0, upb = dumpb = VDD, vth = vl.']
+NOTES = ['tp_comp: continuous-time comparator. up = 1 while vc < vth. vth = vh while up = 1 and vl while up = 0, the only hysteresis.',
+      'PMOS pair on 5 PTAT units, diode and cross-coupled loads, cascoded copies into r (VSS-referenced) and u (VDD-referenced),',
+      'push-pull to o3, then the phases. upb switches the vc side of both mirrors, up and dumpb the dumps, gh and gl the thresholds,',
+      'each pair breaking before it makes. EN low: every branch off, pc = VDD from tp_ptat, up = 0, upb = dumpb = VDD, vth = vl.']

@@ -6,8 +6,8 @@ CELL = 'tp_mirror'
 ABOUT = 'charge and discharge mirrors, steering and the timing capacitor'
 PORTS = [('VDD', 'inout'), ('VSS', 'inout'), ('EN', 'in'), ('ENB', 'in'), ('pg', 'in'), ('pc', 'in'), ('up', 'in'), ('upb', 'in'), ('dumpb', 'in'), ('vc', 'inout')]
 NOTES = [
-    'tp_mirror: cascoded PTAT source and NMOS sink steered between vc and dumps near 2 Vbe; CT 2 pF. upb switches both vc sides; up and dumpb',
-    'switch the dumps and bracket upb, so each pair breaks before it makes. A boost adds about 3 I0 to vc from enable to the first fall of up.',
+    'tp_mirror: cascoded PTAT source and NMOS sink steered between vc and dumps near 2 Vbe, CT 2 pF. upb switches both vc sides, up and dumpb',
+    'the dumps, so each pair breaks before it makes. A boost adds about 3 I0 to vc from enable to the first fall of up.',
 ]
 DEVICES = [
     # SOURCE
@@ -44,9 +44,10 @@ DEVICES = [
     cmim('CT', 'vc', 'VSS', '36.5u', '36.5u', '2.0 pF at 1.5 fF/um2'),
 
     # FIRST-CHARGE BOOST
-    # armed is set while EN is low and cleared in the first down phase with vc above Vtn, so
-    # not at enable while vc is still at 0 V. It is a dynamic node, not a latch: the leak
-    # MNal keeps one operating point (armed low), and one switch on vc leaves no floating node.
+    # armed is set while EN is low and cleared in the first down phase, once vc is above Vtn, so
+    # not at enable while vc is still at 0 V. Keep it a leaky dynamic node, not a latch, and keep
+    # one switch on vc. A latch fed by up and a floating node between two boost switches each
+    # cost the enabled operating point.
     P('MPbu', 'bs', 'pg', 'VDD', '1.8u', '3u', 'boost ~3 I0, short: little load on pg'),
     P('MPbt', 'vc', 'boostb', 'bs', '0.3u', '0.45u', 'boost switch, static off after the first fall'),
     N('MNbt1', 'boostb', 'up', 'xbt', '0.5u', '0.45u', 'NAND boostb = /(up . armed)'),
