@@ -14,9 +14,9 @@ Xcore VDD VSS EN ENB og pg pc tp_core
 Vbrk  og pg dc 0 ac {brk_v}
 Ibrk  VSS og dc 0 ac {brk_i}
 Xsu   VDD VSS EN ENB pg pc tp_startup
-Xmir  VDD VSS EN ENB pg pc up upb dumpb vc tp_mirror
+Xmir  VDD VSS EN ENB pg pc up upb vc tp_mirror
 Xth   VDD VSS EN ENB pg pc vh vl tp_thresh
-Xcmp  VDD VSS EN ENB pg pc vc vh vl up upb dumpb tp_comp
+Xcmp  VDD VSS EN ENB pg pc vc vh vl up upb tp_comp
 * Schematic wire loads on the long nets, as the kit's cparasitic (about 0.1 fF/um of Metal2
 * over the planned routes). They go when the block is drawn and its extraction replaces them.
 Xw_pg  pg  VSS cparasitic c=40f

@@ -49,28 +49,25 @@ DEVICES += [N('MN5', 'o3', 'r', 'VSS', '1u', '0.45u', 'push-pull pull-down, gate
      P('MPo3', 'o3', 'EN', 'VDD', '0.3u', '0.45u', 'power-down: o3 to VDD, so up is low')]
 
 # PHASES
-# upb switches the vc side of both mirrors after an RC delay, and up and dumpb switch the dumps
-# from n2 and n1 gated with a longer RC copy, so each pair breaks before it makes. Keep the
-# delays resistive and each NAND sized as the inverter it replaces. At DC the gates then act as
-# those inverters and the enabled operating point converges, which it did not with gate delays.
+# upb switches the vc side of both mirrors and the sink dump after an RC delay, and up switches
+# the source dump from n2 gated with a longer RC copy, so the source pair breaks before it makes
+# at both edges. Keep the delays resistive and the NAND sized as the inverter it replaces. At DC
+# it then acts as that inverter and the enabled operating point converges, which it did not with
+# gate delays.
 DEVICES += [N('MNi1', 'n1', 'o3', 'VSS', '1u', '0.45u', 'INV1: small gate on o3'),
      P('MPi1', 'n1', 'o3', 'VDD', '2u', '0.45u', 'INV1'),
      N('MNi2', 'n2', 'n1', 'VSS', '2u', '0.45u', 'INV2'),
      P('MPi2', 'n2', 'n1', 'VDD', '4u', '0.45u', 'INV2'),
-     rhigh('Rd1', 'n1', 'n1a', '0.5u', '8u', '24 kohm into ~40 fF of gates: upb after dumpb and up'),
-     rhigh('Rd2', 'n1a', 'n1b', '0.5u', '8u', '24 kohm into ~30 fF: dumpb and up after upb'),
-     N('MNi4', 'upb', 'n1a', 'VSS', '2u', '0.45u', 'upb: drives the vc switches (~15 fF)'),
+     rhigh('Rd1', 'n1', 'n1a', '0.5u', '8u', '24 kohm into ~40 fF of gates: upb after up at the VL crossing'),
+     rhigh('Rd2', 'n1a', 'n1b', '0.5u', '8u', '24 kohm into ~20 fF: up after upb at the VH crossing'),
+     N('MNi4', 'upb', 'n1a', 'VSS', '2u', '0.45u', 'upb: drives the vc switches and the sink dump'),
      P('MPi4', 'upb', 'n1a', 'VDD', '4u', '0.45u', 'INV upb'),
      N('MNi3', 'n2b', 'n1b', 'VSS', '2u', '0.45u', 'n2b: delayed copy of n2, same size'),
      P('MPi3', 'n2b', 'n1b', 'VDD', '4u', '0.45u', 'INV n2b'),
      N('MNup1', 'up', 'n2', 'xu', '8u', '0.45u', 'up = /(n2 . n2b), as a 4u/8u INV; ~30 fF'),
      N('MNup2', 'xu', 'n2b', 'VSS', '8u', '0.45u', 'NAND up'),
      P('MPup1', 'up', 'n2', 'VDD', '4u', '0.45u', 'NAND up'),
-     P('MPup2', 'up', 'n2b', 'VDD', '4u', '0.45u', 'NAND up'),
-     N('MNd1', 'dumpb', 'n1', 'xd', '4u', '0.45u', 'dumpb = /(n1 . n1b), as a 2u/4u INV'),
-     N('MNd2', 'xd', 'n1b', 'VSS', '4u', '0.45u', 'NAND dumpb'),
-     P('MPd1', 'dumpb', 'n1', 'VDD', '2u', '0.45u', 'NAND dumpb'),
-     P('MPd2', 'dumpb', 'n1b', 'VDD', '2u', '0.45u', 'NAND dumpb')]
+     P('MPup2', 'up', 'n2b', 'VDD', '4u', '0.45u', 'NAND up')]
 
 # THRESHOLD SWITCHES
 # gh falls with n1 through the diode MNgh but rises only once gl is low, so MNsl always turns off
@@ -92,8 +89,8 @@ DEVICES += [rhigh('Rgh', 'n1', 'gh', '0.5u', '10u', '30 kohm: gh = n1 at DC; 100
      N('MNdv', 'vth', 'glb', 'vth', '0.25u', '0.45u', 'dummy: half of MNsl')]
 
 PORTS = [('VDD', 'inout'), ('VSS', 'inout'), ('EN', 'in'), ('ENB', 'in'), ('pg', 'in'), ('pc', 'in'),
-      ('vc', 'in'), ('vh', 'in'), ('vl', 'in'), ('up', 'out'), ('upb', 'out'), ('dumpb', 'out')]
+      ('vc', 'in'), ('vh', 'in'), ('vl', 'in'), ('up', 'out'), ('upb', 'out')]
 NOTES = ['tp_comp: continuous-time comparator. up = 1 while vc < vth. vth = vh while up = 1 and vl while up = 0, the only hysteresis.',
       'PMOS pair on 5 PTAT units, diode and cross-coupled loads, cascoded copies into r (VSS-referenced) and u (VDD-referenced),',
-      'push-pull to o3, then the phases. upb switches the vc side of both mirrors, up and dumpb the dumps, gh and gl the thresholds,',
-      'each pair breaking before it makes. EN low: every branch off, pc = VDD from tp_ptat, up = 0, upb = dumpb = VDD, vth = vl.']
+      'push-pull to o3, then the phases. upb switches the vc side of both mirrors and the sink dump, up the source dump, gh and gl',
+      'the thresholds, each pair breaking before it makes. EN low: every branch off, pc = VDD from tp_ptat, up = 0, upb = VDD, vth = vl.']

@@ -4,10 +4,10 @@ from schgen import cmim, npn, rhigh, nmos as N, pmos as P  # noqa: F401
 
 CELL = 'tp_mirror'
 ABOUT = 'charge and discharge mirrors, steering and the timing capacitor'
-PORTS = [('VDD', 'inout'), ('VSS', 'inout'), ('EN', 'in'), ('ENB', 'in'), ('pg', 'in'), ('pc', 'in'), ('up', 'in'), ('upb', 'in'), ('dumpb', 'in'), ('vc', 'inout')]
+PORTS = [('VDD', 'inout'), ('VSS', 'inout'), ('EN', 'in'), ('ENB', 'in'), ('pg', 'in'), ('pc', 'in'), ('up', 'in'), ('upb', 'in'), ('vc', 'inout')]
 NOTES = [
-    'tp_mirror: cascoded PTAT source and NMOS sink steered between vc and dumps near 2 Vbe, CT 2 pF. upb switches both vc sides, up and dumpb',
-    'the dumps, so each pair breaks before it makes. A boost adds about 3 I0 to vc from enable to the first fall of up.',
+    'tp_mirror: cascoded PTAT source and NMOS sink steered between vc and dumps near 2 Vbe, CT 2 pF. upb switches both vc sides and the sink',
+    'dump, up the source dump, so each pair breaks before it makes. A boost adds about 3 I0 to vc from enable to the first fall of up.',
 ]
 DEVICES = [
     # SOURCE
@@ -34,7 +34,7 @@ DEVICES = [
     N('MN3u', 'y3', 'ng', 'VSS', '8u', '4u', 'mirror output, matches MN2u'),
     N('MN3c', 'ns', 'nbc', 'y3', '16u', '2u', 'output cascode, matches MN2c'),
     N('MNk1', 'vc', 'upb', 'ns', '0.3u', '0.45u', 'steer to vc; minimum size'),
-    P('MPk2', 'dn', 'dumpb', 'ns', '0.3u', '0.45u', 'steer to the dump; n-well on dn', b='dn'),
+    P('MPk2', 'dn', 'upb', 'ns', '0.3u', '0.45u', 'steer to the dump, on the gate of MNk1: breaks before it makes; n-well on dn', b='dn'),
     N('MNf', 'VDD', 'vr', 'dn', '2u', '1u', 'follower: dn = vr - Vgs, independent of VDD'),
     N('MNb', 'dn', 'ng', 'VSS', '0.5u', '8u', 'bleed ~I0/30: dn defined while the sink is on vc'),
 
