@@ -39,7 +39,7 @@ DEVICES = [
     N('MNb', 'dn', 'ng', 'VSS', '0.5u', '8u', 'bleed ~I0/30: dn defined while the sink is on vc'),
 
     # TIMING CAPACITOR
-    N('MNdm', 'vc', 'up', 'vc', '0.3u', '0.45u', 'dummy on up: cancels the gate-edge charge of MNk1 and MPs1'),
+    N('MNdm', 'vc', 'up', 'vc', '0.3u', '0.45u', 'dummy on up, 0.3u by simulation: cancels the VDD-dependent edge charge of MNk1 and MPs1'),
     N('MNcl', 'vc', 'ENB', 'VSS', '0.3u', '0.45u', 'clamp: vc at 0 V while EN low; minimum size'),
     cmim('CT', 'vc', 'VSS', '36.5u', '36.5u', '2.0 pF at 1.5 fF/um2'),
 
