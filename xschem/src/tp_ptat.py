@@ -1,64 +1,46 @@
-"""tp_ptat: PTAT core: Q1 x1, Q2 4x1 + R, 5:1 cascode mirror (device table for tools/schgen.py, which draws xschem/tp_ptat.sch and .sym)."""
+"""tp_ptat: PTAT core with its npn arrays, resistor and 5:1 cascode mirror (device table for tools/schgen.py)."""
 
-from schgen import cmim, npn, rhigh, nmos as N, pmos as P  # noqa: F401
+from schgen import Device, cmim, npn, rhigh, nmos as N, pmos as P  # noqa: F401
+
+
+def npn_nx(name, c, b, e, nx, why, sub='VSS'):
+    return Device(name, 'npn', {'C': c, 'B': b, 'E': e, 'S': sub}, {'nx': str(nx)}, why)
+
 
 CELL = 'tp_ptat'
-ABOUT = 'PTAT core: Q1 x1, Q2 4x1 + R, 5:1 cascode mirror'
+ABOUT = 'PTAT core: Q1 20 x Nx1, Q2 20 x Nx4 + R, 5:1 cascode mirror'
 PORTS = [('VDD', 'inout'), ('VSS', 'inout'), ('EN', 'in'), ('ENB', 'in'), ('pg', 'in'), ('pc', 'out'), ('na', 'out'), ('nb', 'out')]
 NOTES = [
-    'tp_ptat: PTAT core. I0 = UT ln(20)/R into node B; 5 I0 into node A; cascode bias pc. EN low: pc = VDD, na = nb = VSS, every branch off (pg = VDD from tp_opamp).',
+    'tp_ptat: PTAT core. I0 = UT ln(20)/R into node B, 5 I0 into node A, cascode bias pc. EN low: pc = VDD, na = nb = VSS, every branch off (pg = VDD from tp_opamp).',
+    'The kit draws a 10 % Is mismatch for every npn13G2 instance whatever its Nx, so Q1 and Q2 are 20 instances each: about 1 % sigma of I0 from the pair.',
+    'Q2 takes Nx = 4 units rather than 80 small ones for the 1:4 emitter ratio, so that both arrays hold the same count for a common-centroid layout.',
 ]
-DEVICES = [
-    P('MPuA1', 'xa1', 'pg', 'VDD', '2u', '10u',
-      'PTAT unit 2u/10u: one of 5 into node A (5:1 ratio), separate instance for matching'),
-    P('MPcA1', 'na', 'pc', 'xa1', '2u', '2u',
-      'unit cascode 2u/2u: holds the 5:1 ratio against V(A) and VDD'),
-    P('MPuA2', 'xa2', 'pg', 'VDD', '2u', '10u',
-      'PTAT unit 2u/10u: one of 5 into node A (5:1 ratio), separate instance for matching'),
-    P('MPcA2', 'na', 'pc', 'xa2', '2u', '2u',
-      'unit cascode 2u/2u: holds the 5:1 ratio against V(A) and VDD'),
-    P('MPuA3', 'xa3', 'pg', 'VDD', '2u', '10u',
-      'PTAT unit 2u/10u: one of 5 into node A (5:1 ratio), separate instance for matching'),
-    P('MPcA3', 'na', 'pc', 'xa3', '2u', '2u',
-      'unit cascode 2u/2u: holds the 5:1 ratio against V(A) and VDD'),
-    P('MPuA4', 'xa4', 'pg', 'VDD', '2u', '10u',
-      'PTAT unit 2u/10u: one of 5 into node A (5:1 ratio), separate instance for matching'),
-    P('MPcA4', 'na', 'pc', 'xa4', '2u', '2u',
-      'unit cascode 2u/2u: holds the 5:1 ratio against V(A) and VDD'),
-    P('MPuA5', 'xa5', 'pg', 'VDD', '2u', '10u',
-      'PTAT unit 2u/10u: one of 5 into node A (5:1 ratio), separate instance for matching'),
-    P('MPcA5', 'na', 'pc', 'xa5', '2u', '2u',
-      'unit cascode 2u/2u: holds the 5:1 ratio against V(A) and VDD'),
-    P('MPuB', 'xb', 'pg', 'VDD', '2u', '10u',
-      'PTAT unit 2u/10u: the one unit into node B; its current is I0'),
-    P('MPcB', 'nb', 'pc', 'xb', '2u', '2u',
-      'unit cascode 2u/2u; its drain is the only MOS junction on node B (DR-3)'),
-    npn('Q1', 'na', 'na', 'VSS',
-        'one npn13G2 unit (Nx=1) at 5 I0: V(A) = Vbe(5 I0)'),
-    npn('Q2a', 'nq', 'nq', 'VSS',
-        'one of 4 npn13G2 units (Nx=1 each, separate for matching) at I0/4 each: ratio 5 x 4 = 20'),
-    npn('Q2b', 'nq', 'nq', 'VSS',
-        'one of 4 npn13G2 units (Nx=1 each, separate for matching) at I0/4 each: ratio 5 x 4 = 20'),
-    npn('Q2c', 'nq', 'nq', 'VSS',
-        'one of 4 npn13G2 units (Nx=1 each, separate for matching) at I0/4 each: ratio 5 x 4 = 20'),
-    npn('Q2d', 'nq', 'nq', 'VSS',
-        'one of 4 npn13G2 units (Nx=1 each, separate for matching) at I0/4 each: ratio 5 x 4 = 20'),
-    rhigh('R1', 'nb', 'nq', '0.5u', '24.4u',
-          'I0 R = UT ln20 = 25.86 mV x 3.00 = 77.5 mV -> R = 77.5 kohm for 1.0 uA at tt. Symbol formula (rhigh 1360 ohm/sq on weff = 0.5 - 0.04 = 0.46 um, heads 2 x 80e-6/0.5u = 320 ohm): l = (77.5k - 0.32k) x 0.46u / 1360 = 26.1 um. The kit model gives 9.5% more than that formula and dVbe = 79.4 mV (nf > 1) in simulation, so l = 26.1u x 79.4/84.8 = 24.4 um -> R = 79.4 kohm, I0 = 1.00 uA at tt. One body (b=0), w = 0.5 um'),
-    P('MPpc', 'n1', 'pg', 'VDD', '1u', '10u',
-      '1u/10u: half-width copy on pg (about I0/2), no cascode so that it conducts before pc exists (start-up)'),
-    N('MNpc1', 'n1', 'n1', 'VSS', '1u', '4u',
-      '1u/4u: diode of the 1:1 NMOS mirror that sinks pc'),
-    N('MNpc2', 'pc', 'n1', 'VSS', '1u', '4u',
-      '1u/4u: sinks I0/2 from the pc diode'),
-    P('MPb', 'pc', 'pc', 'VDD', '0.6u', '24u',
-      '0.6u/24u at I0/2 (= tb_bias 0.6u/12u at I0): Vsg(MPb) - Vsg(MPc) sets each MPu Vsd, 0.4 V slow .. 1.2 V fast'),
-    P('MPen', 'pc', 'EN', 'VDD', '0.5u', '0.45u',
-      'EN low: pc to VDD (cascodes off); min size switch'),
-    N('MNen', 'n1', 'ENB', 'VSS', '0.5u', '0.45u',
-      'EN low: mirror gate n1 to VSS; min size switch'),
+NQ = 20
+
+DEVICES = []
+for k in range(1, 6):
+    DEVICES += [
+        P(f'MPuA{k}', f'xa{k}', 'pg', 'VDD', '2u', '10u', f'PTAT unit {k} of 5 into node A'),
+        P(f'MPcA{k}', 'na', 'pc', f'xa{k}', '2u', '2u', 'unit cascode'),
+    ]
+DEVICES += [
+    P('MPuB', 'xb', 'pg', 'VDD', '2u', '10u', 'PTAT unit into node B: I0'),
+    P('MPcB', 'nb', 'pc', 'xb', '2u', '2u', 'unit cascode, the only MOS drain on node B'),
+]
+DEVICES += [npn(f'Q1u{k}', 'na', 'na', 'VSS', f'Q1 unit {k} of {NQ}, Nx 1') for k in range(1, NQ + 1)]
+DEVICES += [npn_nx(f'Q2u{k}', 'nq', 'nq', 'VSS', 4, f'Q2 unit {k} of {NQ}, Nx 4') for k in range(1, NQ + 1)]
+DEVICES += [
+    rhigh('R1', 'nb', 'nq', '2u', '112u',
+          '79 kohm: I0 = 1.00 uA at tt, sized by simulation; 2u wide for 0.3 % mismatch'),
+    P('MPpc', 'n1', 'pg', 'VDD', '2u', '10u',
+      'unit copy without cascode: conducts before pc exists, so pc follows pg at start-up'),
+    N('MNpc1', 'n1', 'n1', 'VSS', '2u', '4u', 'pc mirror diode at I0'),
+    N('MNpc2', 'pc', 'n1', 'VSS', '2u', '4u', 'sinks I0 from the pc diode'),
+    P('MPb', 'pc', 'pc', 'VDD', '0.6u', '12u',
+      'pc diode at I0: Vsg(MPb) - Vsg(MPc) sets each unit Vsd'),
+    P('MPen', 'pc', 'EN', 'VDD', '0.5u', '0.45u', 'EN low: pc to VDD'),
+    N('MNen', 'n1', 'ENB', 'VSS', '0.5u', '0.45u', 'EN low: n1 to VSS'),
     N('MNa', 'na', 'ENB', 'VSS', '0.5u', '2u',
-      'EN low: node A (opamp gate) held at VSS; without it the tail falling at power-down couples A to -0.3 V through the pair and it floats there (diode reverse biased). 0.5u/2u: leakage pA'),
-    N('MNb', 'nb', 'ENB', 'VSS', '0.5u', '2u',
-      'EN low: node B (opamp gate) held at VSS, as node A. 0.5u/2u: pA leakage, ~1 fF on node B'),
+      'EN low: holds node A, which the falling tail would couple below VSS'),
+    N('MNb', 'nb', 'ENB', 'VSS', '0.5u', '2u', 'EN low: holds node B'),
 ]
