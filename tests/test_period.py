@@ -341,6 +341,17 @@ def test_startup_of_a_slow_part_reads_its_own_band(tmp_path):
     assert figures(run_startup(tmp_path, FAST).stdout)["started"] == 0
 
 
+def test_startup_with_a_longer_resistor_reads_its_own_band(tmp_path):
+    # R drawn 1.43 times longer in the deck: I0 about 30 % low is a started part only there
+    write_startup(tmp_path, 70e-6, ramp_to(0.70), 3.7e-6)
+    assert figures(run_startup(tmp_path).stdout)["started"] == 0
+    r = post(tmp_path, ["startup", "--ten", "5e-6", "--tstop", "70e-6", "--vdd", "3.3", "--r-scale", "1.43"])
+    f = figures(r.stdout)
+    assert r.returncode == 0 and f["started"] == 1 and f["i0_ua"] == pytest.approx(0.70, rel=1e-6)
+    r = post(tmp_path, ["startup", "--ten", "5e-6", "--tstop", "70e-6", "--vdd", "3.3", "--r-scale", "0.7"])
+    assert figures(r.stdout)["started"] == 0
+
+
 def test_dead_core_never_passes(tmp_path):
     # a dead core: I0 stays at zero and up never moves; the figure is the 65 us window, a fail
     write_startup(tmp_path, 70e-6, ramp_to(0.0), None)

@@ -205,9 +205,12 @@ def run_conditions() -> tuple[str, float]:
     return res, temp_c
 
 
-def i0_in_band(i0_ua: float, where: str) -> None:
+def i0_in_band(i0_ua: float, where: str, r_scale: float = 1.0) -> None:
+    """r_scale: the core's resistor drawn that many times its length, in a bench only."""
     res, temp_c = run_conditions()
-    nominal = i0_expected_ua(res, temp_c)
+    if r_scale <= 0:
+        raise WaveformError(f"resistor scale {r_scale:g}: not a length")
+    nominal = i0_expected_ua(res, temp_c) / r_scale
     lo, hi = nominal * (1 - I0_BAND), nominal * (1 + I0_BAND)
     if not lo <= i0_ua <= hi:
         raise NotStarted(f"{where}: I0 = {i0_ua:.4g} uA is outside {lo:.3g}..{hi:.3g} uA, the band about "
@@ -252,7 +255,8 @@ def run_dir() -> Path:
     return Path(d)
 
 
-def start_figures(w: Waveform, t_en: float, vdd: float, tail: int) -> tuple[float, float, float, float, float]:
+def start_figures(w: Waveform, t_en: float, vdd: float, tail: int,
+                  r_scale: float = 1.0) -> tuple[float, float, float, float, float]:
     """t_start after enable, final I0, t_i90, t_osc and the steady period. The final I0 is its
     mean over the last `tail` periods, which must hold it still and inside its band."""
     t, i0 = w.t, [1e6 * x for x in w["i0"]]
@@ -268,7 +272,7 @@ def start_figures(w: Waveform, t_en: float, vdd: float, tail: int) -> tuple[floa
     t0, t1 = rises[-(tail + 1)], rises[-1]
     i0_final = mean_over_periods(t, i0, t0, t1)
     i0_still(t, i0, t0, t1, i0_final)
-    i0_in_band(i0_final, "start-up")
+    i0_in_band(i0_final, "start-up", r_scale)
     t90 = last_crossing_up(t, i0, 0.9 * i0_final, t_en)
     return max(t90, t_osc) - t_en, i0_final, t90 - t_en, t_osc - t_en, steady
 
@@ -288,7 +292,7 @@ def cmd_startup(a: argparse.Namespace) -> None:
     d = run_dir()
     w = read_wrdata(d / "startup.txt", a.tstop)
     try:
-        t_start, i0, t90, tosc, steady = start_figures(w, a.ten, a.vdd, a.tail)
+        t_start, i0, t90, tosc, steady = start_figures(w, a.ten, a.vdd, a.tail, a.r_scale)
     except NotStarted as e:
         print("started = 0")
         print(f"t_start_us = {not_started(w, a.ten, e) * 1e6:.4f}")
@@ -536,6 +540,7 @@ def main(argv: list[str] | None = None) -> int:
     s.add_argument("--vdd", type=float, required=True)
     s.add_argument("--tstop", type=float, required=True)
     s.add_argument("--tail", type=int, default=3, help="periods that make the steady period")
+    s.add_argument("--r-scale", type=float, default=1.0, help="the deck's stretch of the core's resistor")
     s.set_defaults(fn=cmd_startup)
 
     s = sub.add_parser("restart", help="restart bench: t_restart_us, the worst case")
