@@ -4,6 +4,10 @@
 * Ti = (1 - i(Vbrk))/i(Vbrk), T = (Tv Ti - 1)/(Tv + Ti + 2). The operating point comes with the
 * start-up injector in place; its I0, the current in the core's resistor, is printed, and
 * tools/period.py gives pm_deg and ugf_mhz only if I0 lies in its band.
+* The sensor oscillates, so Newton finds no operating point: it is the end of a 40 us transient
+* with the supplies ramped in 10 us. The timing capacitor is set to 1 uF for both runs, so that
+* the oscillator stays at the start of a charge phase. Left at 2 pF, vc integrates in the
+* linearised circuit and its gate coupling into pg and pc swamps the loop at low frequency.
 .param bv=1 bi=0
 Vdd   vdd   0 {vdd}
 Vcore vcore 0 {vdd_core}
@@ -14,15 +18,18 @@ Cosc  osc_lv 0 10f
 .include $ROOT/netlist/tareperiod.spice
 .control
 set num_threads=1
-op
+optran 1 1 1 10n 40u 10u
+alter @c.xdut.xmir.xct.c1[capacitance]=1u
+* no separate op: a second transient would start where the first ended
+ac dec 40 10 1g
 * ibody reads negative for a current from nb into nq
 let i0_op_ua = -1e6 * @n.xdut.xcore.xptat.xr1.nr1[ibody]
 echo "i0_op_ua = $&i0_op_ua"
-ac dec 40 10 1g
 let tv = -v(xdut.og)/v(xdut.pg)
 alterparam bv = 0
 alterparam bi = 1
 reset
+alter @c.xdut.xmir.xct.c1[capacitance]=1u
 ac dec 40 10 1g
 let iy = i(v.xdut.vbrk)
 let ti = (1 - iy)/iy

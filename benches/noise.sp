@@ -64,7 +64,13 @@ wrdata noise_isnk.txt onoise_spectrum
 noise v(xcmp.a, xcmp.b) vin dec 20 1 1g
 setplot noise9
 wrdata noise_cmp.txt inoise_spectrum onoise_spectrum
+* each analysis solves its own operating point: the core's current after the last noise run and
+* after the ac run tells the post that they found the running sensor
+let i0_noise_ua = -1e6 * @n.xcore.xptat.xr1.nr1[ibody]
+echo "i0_noise_ua = $&i0_noise_ua"
 ac dec 20 1 1g
+let i0_ac_ua = -1e6 * @n.xcore.xptat.xr1.nr1[ibody]
+echo "i0_ac_ua = $&i0_ac_ua"
 let gab = mag(v(xcmp.a) - v(xcmp.b))
 wrdata gain_cmp.txt gab
 let ct_pf = 1e12 * mag(i(vcr)[120]) / (2 * pi * frequency[120])

@@ -1,47 +1,247 @@
-Second review of the plan: the cases that held
-==============================================
+Design review record
+====================
 
-Cases raised by a second reading of the plan and the specification (issue 4). Each entry says
-what was wrong with the plan, what the project does now and what guards it. The first review's
-findings (DR-1 to DR-12) and their status are in the project's review table.
+Every finding against the plan and against the first cut, with the case that fails, its
+severity, what was done and what covers it. Severity A breaks a binding row or CI, B costs
+margin, C is hygiene. A status of met names a row or test that passed in the clean-clone run
+given in the README; every open item is also in signoff/pending.
 
-1. The supply-shift figure had no magnitude
--------------------------------------------
+Findings on the plan
+--------------------
 
-The row bounds shift_c from above only, and the plan defined it as the period change from 3.0
-to 3.6 V over a slope that is always negative, so any circuit whose period rises with VDD passed,
-however large the rise. The psr bench now measures the period at 3.0, 3.3 and 3.6 V and divides
-the largest minus the smallest by the magnitude of the local slope; the middle point counts too.
-Known-answer tests cover a positive change with a negative slope (the fast-corner example of the
-case: 2.7 C, which must not pass), a negative change, and a spread whose extreme is at 3.3 V. The
-same rule, the largest absolute error, is written into the pending description of trim_err_c,
-whose model is not built yet.
+These were found by reading and hand calculation before any circuit existed.
 
-2. tp_ctrl could re-enable the core about one clock after dropping it
----------------------------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 5 3 22 22 18 12
 
-With start held high, or a start right after done or a short reset, en_lv was low for only one
-or two clocks, shorter than the shortest off time the restart bench proves (1 us), and an
-injector whose sense node discharges slowly would not re-arm. tp_ctrl now holds en_lv low for at
-least 32 clocks (1 us) after every conversion, error and reset, with busy high meanwhile so a
-start is not taken. The logic bench measures every en_lv low interval and fails one under
-32 clocks, with start held high and with a start waiting at the release of a reset. The restart
-bench's shortest off time is that same 1 us.
+   * - Id
+     - Sev
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+     - Status
+   * - DR-1
+     - A
+     - At fast, 20 to 40 fF beyond CT on vc, a charge step at each steering edge and the
+       switch-to-current delay lengthen the period by 1 to 2 %, against the model's 0.3 %.
+     - The model takes Ceff, Vsw, td and Qedge from block benches, each term's share printed.
+     - model bench, row model_vs_transistors
+     - open: model not built
+   * - DR-2
+     - A
+     - Phase margin measured on tp_core alone misses the consumers' gates and the pg wiring,
+       and falls from 60 to about 48 deg.
+     - The loop is broken between og and pg inside the whole tareperiod.
+     - loop bench, rows loop_phase_margin and the two mismatch rows
+     - met
+   * - DR-3
+     - B
+     - Node B's pole and a right-half-plane zero inside the loop's bandwidth at slow.
+     - Node-B capacitance kept small and the UGF at slow below 1.5 MHz; the loop bench prints
+       ugf_mhz.
+     - loop bench at slow
+     - met: 0.55 MHz at slow
+   * - DR-4
+     - B
+     - At fast the supply-shift split summed to 0.47 C of 0.5 C, with the dump levels, trip
+       points and opamp PSRR left out.
+     - Dump levels independent of VDD; the total is a row. The split per contributor is a
+       target, not a row.
+     - psr bench, row supply_shift
+     - total met; the split is not built
+   * - DR-5
+     - B
+     - The resolution figure left out the count's quantisation (0.095 C of 0.1 C at fast).
+     - res_c is the quadrature sum of the .noise estimate and the quantisation.
+     - noise bench, stretch row resolution
+     - built; the stretch row is missed
+   * - DR-6
+     - A
+     - A dead core or a glitching first period could pass the start-up figure.
+     - t_start needs I0 in the run's own band, still over the last periods, and a first period
+       within 1 % of the steady one.
+     - tests/test_period.py (dead core, glitch, truncated and relaxing cases)
+     - met
+   * - DR-7
+     - A
+     - On a time-out the code read coldest; a slow or chattering oscillator gave a plausible
+       code; an unprimed edge detector counted a false edge.
+     - err forces code 0, every period lies in 13 to 420 clocks, the detector is primed at ARM.
+     - logic bench, row logic_bench
+     - met
+   * - DR-8
+     - A
+     - Start-up was shown only from a dead supply: restarts with en, supply ramps, en through
+       the level shifter at 1.08 V and VDD before VDD_CORE were never simulated.
+     - restart and ramp benches; every bench drives en_lv through tp_lvl; the fault
+       no_startup removes the injector.
+     - rows restart_time, ramp_start_time, slow_ramp_start_time, vdd_first_enable,
+       vdd_first_current; fault no_startup
+     - met
+   * - DR-9
+     - B
+     - The loop bench could sit at the all-off operating point and report no gain.
+     - The loop runs on the whole circuit with its injector, and I0 at the operating point must
+       lie in its band.
+     - loop bench; tests/test_period.py test_loop_in_band_and_out
+     - met
+   * - DR-10
+     - C
+     - The operating-point table did not match the kit (Vbe, rhigh spread and tc2, I0 at fast,
+       rhigh's effective width).
+     - Table rebuilt from the kit's corners; R sized on its effective width.
+     - device reasons in each cell's table
+     - met (read)
+   * - DR-11
+     - A
+     - The mirror's interdigitation string inverted the 5:1 ratio.
+     - Units named for their node: D M5 M5 M5 M1 M5 M5 M5 M5 M1 M5 M5 M5 D.
+     - LVS of the drawn core
+     - open: layout not drawn
+   * - DR-12
+     - A
+     - A cubic from 1/theta alone leaves 2.65 C after the trim.
+     - The curve is derived from the period equation with rhigh's tc1 and tc2 and the npn
+       Vbe law.
+     - tools/curve.py known-answer tests, row trimmed_error
+     - open: curve not built
 
-3. The model's start-up and supply current were never fitted or checked
------------------------------------------------------------------------
+Cases of the second reading of the plan
+---------------------------------------
 
-Requirement 5 asks for them, but the plan's block sweeps and the model bench's figures covered
-the period only. The model is not built yet; its pending entry now carries the rule: block
-sweeps of the core's settling time and of each block's supply current at every corner, both
-fitted in the model, and project rows comparing them with the startup and supply benches.
+.. list-table::
+   :header-rows: 1
+   :widths: 5 3 22 22 18 12
 
-4. The reset value of code was undefined
-----------------------------------------
+   * - Id
+     - Sev
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+     - Status
+   * - S-1
+     - A
+     - The supply-shift figure had no magnitude: a period that rises with VDD passed however
+       large the rise (2.7 C at fast in the worked case).
+     - shift_c is the largest minus the smallest period over 3.0, 3.3 and 3.6 V, over the
+       magnitude of the slope.
+     - tests/test_period.py supply_shift cases; row supply_shift
+     - met
+   * - S-2
+     - A
+     - tp_ctrl could re-enable the core one or two clocks after dropping it, shorter than the
+       shortest off time shown to restart.
+     - en_lv is held low for at least 32 clocks (1 us) after every conversion, error and reset.
+     - logic bench; restart bench at 1 us off
+     - met
+   * - S-3
+     - B
+     - The model's start-up and supply current were never fitted or checked.
+     - Block sweeps of the core's settling and each block's supply current, fitted in the
+       model and compared with the startup and supply benches.
+     - model bench
+     - open: model not built
+   * - S-4
+     - B
+     - code was undefined after reset; 0 reads hottest and would trip a shutdown.
+     - code resets to 16'hFFFF and is valid from the first done.
+     - logic bench reset cases; datasheet
+     - logic met; datasheet not built
 
-A register cleared to 0 reads hottest, so a shutdown comparing code with a threshold would trip
-as soon as reset is released and before any conversion. tp_ctrl now resets code to 16'hFFFF
-(coldest); code is valid from the first done and holds until the next, as the port contract in
-the RTL's header says. The logic bench checks code in reset, after reset before any conversion,
-and after a reset in the middle of a count. The datasheet, not built yet, will carry the same
-contract.
+Findings on the first cut
+-------------------------
+
+These were shown by simulation of the first cut unless marked read.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 3 22 22 18 12
+
+   * - Id
+     - Sev
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+     - Status
+   * - DR-13
+     - A
+     - Start-up at slow in mismatch samples took 16.3 to 21.6 us, 2 of 10 over 20 us; I0
+       spread about 10 % sigma from the opamp's offset.
+     - npn arrays of 20 instances, a wider resistor, a 60u/4u input pair and 6u/10u mirror;
+       a first-charge boost shortens the first ramp.
+     - rows startup_time_mismatch_tt and startup_time_mismatch_slow; period_spread
+     - see the README
+   * - DR-14
+     - A
+     - At slow and 3.6 V a part with I0 30 % low relaxed: the injector fired every 5.5 us and
+       the oscillator locked 5.3 % off with no error.
+     - The injector's release has hysteresis; the startup post refuses an I0 that still moves
+       over the last periods.
+     - lowi0 bench, row startup_low_current; tests/test_period.py relaxing cases
+     - see the README
+   * - DR-15
+     - B
+     - At the 125 C period the RTL accepted an oscillator 2x to 10x slow with no error.
+     - err when the half-periods differ by more than 25 % or a period leaves the first
+       counted one by more than 25 %.
+     - logic bench cases at 850 ns, 2.75 us and 6.4 us periods
+     - met; a part uniformly slow from the start still reads colder, by design
+   * - DR-16
+     - B
+     - At ff, 3.0 V, 125 C the comparator's local cascode gate floated 0.5 V above pc.
+     - The cascode gates take pc directly.
+     - switches and conv4 benches at every corner
+     - met
+   * - DR-17
+     - A
+     - restart at fast took about 30 minutes and ended CI with SIGNOFF FAIL.
+     - Supply ramps moved to the ramp and ramp_slow benches; KLU and a 10 ns step limit on
+       the 1 ms ramp.
+     - CI time and the longest run in the README
+     - see the README
+   * - DR-18
+     - B
+     - The posts' I0 band followed the corner's name, and I0 came from a replica resistor
+       with its own mismatch draw.
+     - The band follows the run's own process, resistor corner and temperature; I0 is the
+       current in the core's resistor.
+     - tests/test_period.py test_startup_at_125c_on_typical_models_reads_started
+     - met
+   * - DR-19
+     - B
+     - conv4's window ended before four periods of a slow mismatch sample.
+     - The window follows the settle time and N + 1 of the slowest period, with margin.
+     - conv4 bench; tests/test_period.py test_conv4_count_window_past_the_stop_fails
+     - met
+   * - DR-20
+     - B
+     - The steering and threshold switches made before they broke at the VL edge (read).
+     - RC-delayed phases with a NAND for the source pair, one gate for the sink pair, and a
+       delayed threshold gate interlocked on gl.
+     - switches bench, row switch_break_before_make
+     - met
+   * - DR-21
+     - B
+     - Phase margin of 60.8, 62.2 and 60.9 deg left little room for mismatch.
+     - Opamp compensation reworked with the new core; 60 deg is a target, 55 deg the limit.
+     - rows loop_phase_margin_mismatch_tt and loop_phase_margin_mismatch_corners
+     - see the README
+   * - DR-22
+     - B
+     - VDD ramping with VDD_CORE at 0 V was never simulated (read).
+     - A case of the ramp bench.
+     - rows vdd_first_enable and vdd_first_current
+     - met
+   * - DR-23
+     - C
+     - A negative power-down current could pass (read).
+     - The supply post refuses a negative, zero or missing current.
+     - tests/test_period.py test_supply_negative_or_zero_current_fails
+     - met
+   * - DR-24
+     - C
+     - The project leaned on documents outside it and its review record was split (read).
+     - This file is the one record; comments and documents stand alone.
+     - reading
+     - met (read)

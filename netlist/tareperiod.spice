@@ -1,13 +1,8 @@
-* tareperiod: the whole analog macro (architecture, sections 1 and 2). Hand-written above the
-* leaf cells drawn in xschem; the sign-off tool supplies the leaves and the kit's models.
+* tareperiod: the whole analog macro, hand-written above the xschem leaf cells
 *
-* Ports: VDD (3.0..3.6 V), VSS, VDD_CORE (1.2 V logic supply of tp_ctrl), en_lv (enable from
-* tp_ctrl, VDD_CORE level), osc_lv (oscillator to tp_ctrl, VDD_CORE level).
-*
-* The PTAT loop closes here: the opamp output og drives the mirror gates pg through Vbrk, a
-* 0 V source. The loop bench breaks the loop at that point with a Tian injection: brk_v puts
-* an AC voltage in series (+ on og), brk_i an AC current into og. Both are 0 in every other
-* bench, where Vbrk is a plain wire.
+* og drives pg through Vbrk, a 0 V source. The loop bench breaks the loop there with a Tian
+* injection (brk_v an AC voltage in series, + on og; brk_i an AC current into og). Both are 0 in
+* every other bench, where Vbrk is a plain wire.
 .subckt tareperiod VDD VSS VDD_CORE en_lv osc_lv brk_v=0 brk_i=0
 Xlvl  VDD VSS VDD_CORE en_lv up EN ENB osc_lv tp_lvl
 Xcore VDD VSS EN ENB og pg pc tp_core

@@ -45,3 +45,40 @@ def test_quantisation_alone_at_fast():
     # Tclk / sqrt(6) / (N T |slope|) at fast, three sigma, is 0.095 C
     q = 3 * noise_est.TCLK / math.sqrt(6) / (64 * 0.85e-6 * 0.0074)
     assert q == pytest.approx(0.095, abs=0.001)
+
+
+SLOW = {"vswing_v": 0.75, "i0_src_ua": 0.5275, "ct_pf": 2.2035,
+        "vsw_minus_v": 0.7524, "i0_minus_ua": 0.5205, "vsw_plus_v": 0.7476, "i0_plus_ua": 0.5346,
+        "i0_noise_ua": 0.5275, "i0_ac_ua": 0.5275}
+
+
+def test_period_and_slope_at_slow():
+    ct, i0, t, slope = noise_est.period_and_slope(SLOW)
+    assert t == pytest.approx(2 * 2.2035e-12 * 0.75 / 0.5275e-6, rel=1e-9)
+    # swing falls and current rises with temperature: about -1 %/C here
+    assert slope == pytest.approx(math.log((0.7476 / 0.5346) / (0.7524 / 0.5205)) / 4, rel=1e-9)
+    assert -0.012 < slope < -0.006
+
+
+@pytest.mark.parametrize("side", ["minus", "plus"])
+def test_an_off_state_beside_the_centre_fails(side):
+    # the solver's all-off state at -42 C once gave a swing of 1e-97 V and a slope of -1100 %/C
+    v = dict(SLOW)
+    v[f"vsw_{side}_v"] = 6.9e-97
+    v[f"i0_{side}_ua"] = 1.8e-93
+    with pytest.raises(noise_est.WaveformError):
+        noise_est.period_and_slope(v)
+
+
+def test_a_current_far_from_the_centre_fails():
+    v = dict(SLOW, i0_plus_ua=0.3)
+    with pytest.raises(noise_est.WaveformError):
+        noise_est.period_and_slope(v)
+
+
+@pytest.mark.parametrize("run", ["i0_noise_ua", "i0_ac_ua"])
+def test_a_noise_or_ac_run_on_the_off_core_fails(run):
+    v = dict(SLOW)
+    v[run] = 1e-20
+    with pytest.raises(noise_est.WaveformError):
+        noise_est.period_and_slope(v)

@@ -94,6 +94,34 @@ def current_variance(s_of_f, tau: float, f_top: float) -> float:
     return lobe + mid + high
 
 
+def period_and_slope(v: dict[str, float]) -> tuple[float, float, float, float]:
+    """CT, I0, T = 2 CT Vsw / I0 and dT/T per C, from the bench's three operating points.
+
+    The points at -2 C and +2 C must be the running sensor's: a swing or a current more than
+    10 % from the centre's means that the solver found another state there. The core's current
+    from the noise and ac runs' own operating points must be the centre's within 5 %.
+    """
+    ct = 1e-12 * v["ct_pf"]
+    i0 = 1e-6 * v["i0_src_ua"]
+    if i0 <= 0 or v["vswing_v"] <= 0 or ct <= 0:
+        raise WaveformError(f"I0 {i0:.3g} A, swing {v['vswing_v']:.3g} V, CT {ct:.3g} F: not an operating sensor")
+    for tag in ("i0_noise_ua", "i0_ac_ua"):
+        if not 0.95 < v[tag] / v["i0_src_ua"] < 1.05:
+            raise WaveformError(f"{tag} {v[tag]:.3g} uA: the noise or ac run did not find the running core")
+    for tag, sw, cur in (("-2 C", v["vsw_minus_v"], v["i0_minus_ua"]),
+                         ("+2 C", v["vsw_plus_v"], v["i0_plus_ua"])):
+        if not (0.9 < sw / v["vswing_v"] < 1.1 and 0.9 < cur / v["i0_src_ua"] < 1.1):
+            raise WaveformError(f"the operating point at {tag} is not the running sensor's: "
+                                f"swing {sw:.3g} V, I0 {cur:.3g} uA")
+    t = 2.0 * ct * v["vswing_v"] / i0
+    tm = v["vsw_minus_v"] / v["i0_minus_ua"]
+    tp = v["vsw_plus_v"] / v["i0_plus_ua"]
+    slope = math.log(tp / tm) / 4.0
+    if slope == 0:
+        raise WaveformError("the period does not change with temperature")
+    return ct, i0, t, slope
+
+
 def main() -> int:
     """Resolution of one 64-period conversion, 3 sigma in C, from what benches/noise.sp wrote.
 
@@ -107,20 +135,8 @@ def main() -> int:
     try:
         d = period.run_dir()
         v = period.log_values(d, ["vswing_v", "i0_src_ua", "ct_pf", "vsw_minus_v", "i0_minus_ua",
-                                  "vsw_plus_v", "i0_plus_ua"])
-        ct = 1e-12 * v["ct_pf"]
-        i0 = 1e-6 * v["i0_src_ua"]
-        if i0 <= 0 or v["vswing_v"] <= 0 or ct <= 0:
-            raise WaveformError(f"I0 {i0:.3g} A, swing {v['vswing_v']:.3g} V, CT {ct:.3g} F: not an operating sensor")
-        # the first-order period equation, T = 2 CT Vsw / I0, and its slope from theta -2 C to +2 C
-        t = 2.0 * ct * v["vswing_v"] / i0
-        tm = v["vsw_minus_v"] / v["i0_minus_ua"]
-        tp = v["vsw_plus_v"] / v["i0_plus_ua"]
-        if tm <= 0 or tp <= 0:
-            raise WaveformError("no swing or no current at the corner's temperature +-2 C")
-        slope = math.log(tp / tm) / 4.0
-        if slope == 0:
-            raise WaveformError("the period does not change with temperature")
+                                  "vsw_plus_v", "i0_plus_ua", "i0_noise_ua", "i0_ac_ua"])
+        ct, i0, t, slope = period_and_slope(v)
         ramp = i0 / ct
 
         fh, svh = spectrum(d / "noise_vh.txt", "onoise_spectrum")

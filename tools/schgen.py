@@ -54,7 +54,10 @@ class Device:
             return (f"name={self.name} l={s['l']} w={s['w']} ng=1 m=1 model=sg13_hv_{self.kind} "
                     "spiceprefix=X")
         if self.kind == "npn":
-            return f"name={self.name} model=npn13G2 spiceprefix=X Nx={s.get('nx', '1')}"
+            # selft=0: the kit's thermal node stalls Newton when cold or off, and the heating
+            # at these currents is below 10 mK
+            return (f"name={self.name} model=npn13G2 spiceprefix=X Nx={s.get('nx', '1')} "
+                    "format=\"@spiceprefix@name @pinlist @model Nx=@Nx selft=0\"")
         if self.kind == "rhigh":
             return (f"name={self.name} w={s['w']} l={s['l']} model=rhigh body={self.nets['body']} "
                     "spiceprefix=X b=0 m=1")

@@ -11,7 +11,7 @@ the block benches named in each entry or from the sign-off run that the README n
    (79.4 kohm), I0 = 1.00 uA at tt.
 2. **The core's operating point settled at zero current (slow) or did not converge (tt); the
    first .op at slow stopped on the HBT self-heating model (NaN).** Cause: a self-biased core has
-   a zero-current solution (design review DR-9), and npn13G2's self-heating stalls at near-zero
+   a zero-current solution, and npn13G2's self-heating stalls at near-zero
    current and cold. Fix: loop benches carry the start-up injector, so the zero-current state is
    no solution; the loop bench holds I0 in its band or gives no value.
 3. **Transient stopped at slow (-40 C) on 10-30 ns EN edges** ('temperature limiting function
@@ -52,7 +52,7 @@ the block benches named in each entry or from the sign-off run that the README n
 
 ## tp_lvl (the level shifters)
 
-13. **EN rose to 1.7 V during a 1 us VDD ramp with VDD_CORE at 0 V** (design review DR-8). Cause:
+13. **EN rose to 1.7 V during a 1 us VDD ramp with VDD_CORE at 0 V.** Cause:
     the weak pull-up on the shifter's node lags VDD. Fix: a 24 fF cap_cmim from that node to VDD.
 
 ## tp_mirror and tp_thresh
@@ -105,3 +105,58 @@ the block benches named in each entry or from the sign-off run that the README n
     could not read. Fix: a sensor that never starts (I0 outside its band, no oscillator, never
     settled) is reported as the window watched after enable (65 us in the startup bench), a lower
     bound that always fails the 20 us row; unreadable files still give no figure.
+
+## Corners and mismatch
+
+24. **Start-up took 16.3 to 21.6 us at slow in mismatch samples, 2 of 10 over 20 us.** Cause:
+    I0 spread about 10 % sigma. The kit draws a 10 % Is mismatch for every npn13G2 instance
+    whatever its Nx, and the opamp's 1u/4u mirror and 4u/4u pair gave about 5 mV of offset
+    against a delta-Vbe of 61 to 77 mV. Start-up was the core plus about 2.5 periods because vc
+    first climbed from 0 V to 2 Vbe. Fix: Q1 and Q2 as 20 instances each, a wider resistor
+    (2u x 112u), a 60u/4u pair and a 6u/10u mirror, and a first-charge boost of about 3 I0 into
+    vc until the first comparator edge. sigma(I0)/I0 is 1.3 % at tt in 30 samples (core bench).
+25. **At slow and 3.6 V a part with I0 30 % low relaxed**: the injector fired every 5.5 us and
+    the oscillator locked 5.3 % off. Cause: the injector let go as soon as the sense copy beat
+    its pull-down, and took over again as I0 sagged. Fix: MNhy, a weak pull-down from inj onto
+    the sense node, gives the release hysteresis. The lowi0 bench runs that part at slow and
+    3.6 V, and the startup post refuses an I0 that moves by more than 2 % over its last periods.
+26. **Phasing the steering switches with inverters or a latch left the sensor with no operating
+    point**, and a node left floating between two boost switches did the same. Fix: RC-delayed
+    phases (rhigh into each gate) with a NAND for the source pair, one gate for the sink pair,
+    and a single boost switch (MPbt) under a NAND of up and armed.
+27. **The threshold gate derived from o3 made before it broke by 0.22 ns at fast.** Fix: gh rises
+    through 30 kohm and a diode and is interlocked on gl. With 100 kohm the operating point
+    failed.
+28. **A PMOS/NMOS pair as threshold switches failed the operating point at some corners.** Fix:
+    two NMOS switches with the interlock above.
+29. **psr at slow and -42 C showed a glitch on vth**: MNsl's gate charge pulled vth as gl fell.
+    Fix: the interlock above and a half-size dummy on vth driven by the inverse of gl.
+30. **The half-period rule of tp_ctrl flagged healthy parts at the hot end.** Cause: at 850 ns a
+    half-period is 13 or 14 clocks, so one clock of quantisation is 7 %. Fix: the rule compares
+    the halves with one clock of slack added, and the period rule with half a clock.
+31. **The logic bench's jump cases failed for a while after the jump.** Cause: the behavioural
+    oscillator jumped mid-period, so one period was part old and part new. Fix: jumps at a rising
+    edge of the oscillator.
+32. **d_cosim kept the control's state over a bench reset.** Cause: the VVP instance is loaded once
+    per ngspice session. Fix: each case is its own ngspice run; the bench's temperature comes from
+    $temp.
+33. **The core's current read negative.** Cause: ibody of the r3_cmc resistor is positive from its
+    second terminal to its first. Fix: the benches print -ibody, with a comment.
+34. **The 1 ms supply ramp stopped with 'timestep too small'** with a step limit of 20 or 50 ns,
+    with trap integration, and with reltol 1e-3 or trtol 3 or 7, each time at tp_thresh's Q2 near
+    VDD = 1 V. Fix: KLU, 40 iterations a step and a 10 ns step limit in ramp_slow.sp and
+    restart.sp.
+35. **The loop bench found no operating point on the whole sensor** after the switch rework
+    (gmin and source stepping and the transient op all failed at tt and slow). Cause: the
+    sensor oscillates, so its only DC solutions are the oscillator's unstable balance points.
+    Fix: the operating point is the end of a 40 us transient with the supplies ramped (optran).
+    A loop gain of 9 dB with 29 deg at 10 Hz then showed that vc, still integrating in the
+    linearised circuit, coupled into pg and pc, and that an op run before the ac run moved the
+    snapshot. Fix: the timing capacitor is set to 1 uF in the loop bench, which parks the
+    oscillator at the start of a charge phase, and the ac run takes its own operating point.
+36. **The noise bench found no operating point at slow, and with optran its later runs found the
+    all-off state** (a swing of 1e-97 V at -42 C) while the post printed a res_c of 0.0005 C.
+    Cause: npn13G2's self-heating ('temperature limiting function received NaN' at the first
+    iteration). Fix: selft=0 on every npn13G2; at these currents the heating is below 10 mK. The
+    noise post now refuses operating points at +-2 C that differ from the centre's by more than
+    10 %, and a core current in the noise or ac runs more than 5 % from the centre's.
