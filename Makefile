@@ -10,7 +10,7 @@ CELLS       := tp_ptat tp_opamp tp_mirror tp_thresh tp_comp tp_startup tp_lvl
 NETLISTS    := $(CELLS:%=build/netlist/%.spice)
 XSCHEM      := xschem -n -s -q -x --rcfile xschemrc
 
-.PHONY: all schematics netlists cosim logic kat run test signoff pending crossings clean
+.PHONY: all schematics netlists cosim logic kat run test signoff pending crossings slow-ramp-fast clean
 
 all: netlists cosim
 
@@ -63,7 +63,11 @@ CROSS_BENCHES := loop switches startup supply conv4
 CROSS_CORNERS := slow,fast_low,ss_bcs,ff_wcs
 
 crossings: netlists cosim
-	signoff sim -j $(NPROC) crossings/crossings.toml $(CROSS_BENCHES) --corner $(CROSS_CORNERS) --out build/crossings
+	signoff sim -j $(NPROC) crossings/crossings.toml $(CROSS_BENCHES) --corner $(CROSS_CORNERS) --samples 0 --out build/crossings
+
+# The 1 ms supply ramp at the fast corner, outside CI: over 15 minutes of oscillation.
+slow-ramp-fast: netlists cosim
+	signoff sim signoff/tareperiod.toml ramp_slow --corner fast --samples 0 --out build/slow_ramp_fast
 
 clean:
 	rm -rf build

@@ -11,8 +11,9 @@ Vsup  sup 0 {vdd}
 Vpar  par 0 {rsh_rhigh / 1360 * cap_cpara}
 .include $ROOT/netlist/tp_core.spice
 .include $ROOT/netlist/tareperiod.spice
-* KLU, 40 iterations a step and a 10 ns step limit keep this run near 9 minutes at fast with
-* the same figures to 1e-5; a 20 ns limit stops on an npn13G2 in tp_thresh near VDD = 1 V.
+* The oscillator's edges, some 550 time points a period, set the run time: 7 minutes at tt, 5 at
+* slow and over 15 at fast, whatever the step limit. Looser tolerances stop the oscillator or the
+* run, so they stay.
 .option klu itl4=40
 .control
 set num_threads=1

@@ -196,9 +196,9 @@ These were shown by simulation of the first cut unless marked read.
    * - DR-17
      - A
      - restart at fast took about 30 minutes and ended CI with SIGNOFF FAIL.
-     - Supply ramps moved to the ramp and ramp_slow benches; KLU and a 10 ns step limit on
-       the 1 ms ramp.
-     - CI time and the longest run in the README
+     - Supply ramps moved to the ramp and ramp_slow benches. The 1 ms ramp at fast still takes
+       over 15 minutes, so it runs outside CI (make slow-ramp-fast) and is listed as such.
+     - CI time and the longest run in the README; docs/crossings.md for the fast ramp
      - see the README
    * - DR-18
      - B
