@@ -10,6 +10,8 @@ Cosc  osc_lv 0 10f
 * the corner's supply and temperature, as numbers for the control section
 Vpar  par 0 {vdd}
 Rpar  par 0 1meg
+* the kit's resistor and capacitor corners
+Vkp   kp 0 {rsh_rhigh / 1360 * cap_cpara}
 .include $ROOT/netlist/tp_core.spice
 .include $ROOT/netlist/tareperiod.spice
 .control
@@ -21,14 +23,10 @@ set wr_vecnames
 tran 1n 2n 0 1n uic
 let vsup = @vpar[dc]
 let theta = @rpar[temp]
-* run length: start-up (<= 20 us) and 8 periods; the period is ~6.2 us cold, ~0.85 us hot
-let tstop = 60u
-if theta < 0
-  let tstop = 80u
-end
-if theta > 100
-  let tstop = 30u
-end
+* run length: start-up and 9 of the slowest periods at this temperature and process, as in
+* conv4; 5 ns steps give the same periods as 2 ns to 4e-5 of T in half the time
+let tslow = 2.75u * exp(0.0076 * (27 - theta)) * @vkp[dc]
+let tstop = 14u + 9 * tslow
 let tminus = theta - 2
 let tplus = theta + 2
 set vsup = $&vsup
@@ -41,21 +39,21 @@ destroy all
 
 alterparam vs = 3.0
 reset
-tran 1n $tstop 0 2n uic
+tran 1n $tstop 0 5n uic
 let up = v(xdut.up)
 wrdata psr_v3.0.txt up
 destroy all
 
 alterparam vs = 3.3
 reset
-tran 1n $tstop 0 2n uic
+tran 1n $tstop 0 5n uic
 let up = v(xdut.up)
 wrdata psr_v3.3.txt up
 destroy all
 
 alterparam vs = 3.6
 reset
-tran 1n $tstop 0 2n uic
+tran 1n $tstop 0 5n uic
 let up = v(xdut.up)
 wrdata psr_v3.6.txt up
 destroy all
@@ -64,14 +62,14 @@ destroy all
 alterparam vs = $vsup
 reset
 option temp = $tminus
-tran 1n $tstop 0 2n uic
+tran 1n $tstop 0 5n uic
 let up = v(xdut.up)
 wrdata psr_tminus.txt up
 destroy all
 
 reset
 option temp = $tplus
-tran 1n $tstop 0 2n uic
+tran 1n $tstop 0 5n uic
 let up = v(xdut.up)
 wrdata psr_tplus.txt up
 destroy all

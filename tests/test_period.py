@@ -678,3 +678,16 @@ def test_loop_in_band_and_out(tmp_path):
     assert f["pm_deg"] == pytest.approx(62.2) and f["i0_ua"] == pytest.approx(0.53)
     r = post(tmp_path, ["loop"], FAST)
     assert r.returncode != 0 and "pm_deg" not in r.stdout and "outside" in r.stderr
+
+
+def test_restart_parts_cover_every_case_once():
+    got = [c for part in (1, 2) for c in period.restart_cases(str(part), [])]
+    assert sorted(got) == sorted(["off1", "off20", "off200", "midstart"])
+    assert period.restart_cases("2.0", []) == ["off200", "midstart"]
+    assert period.restart_cases(None, ["off1"]) == ["off1"]
+
+
+@pytest.mark.parametrize("part, cases", [("3", []), ("x", []), (None, []), ("1", ["off1"])])
+def test_restart_part_refusals(part, cases):
+    with pytest.raises(period.WaveformError):
+        period.restart_cases(part, cases)

@@ -323,10 +323,28 @@ def case_start(w: Waveform, t_ref: float, vdd: float, tail: int, name: str) -> f
     return t_start
 
 
+# benches/restart.sp runs its cases in two parts, one ngspice run each
+RESTART_PARTS = {1: ["off1", "off20"], 2: ["off200", "midstart"]}
+
+
+def restart_cases(part: str | None, cases: list[str]) -> list[str]:
+    """The cases of one run: those named, or those of the deck's part."""
+    if part is None:
+        if not cases:
+            raise WaveformError("restart: no case and no part")
+        return cases
+    if cases:
+        raise WaveformError("restart: give a part or cases, not both")
+    try:
+        return RESTART_PARTS[int(float(part))]
+    except (ValueError, KeyError):
+        raise WaveformError(f"restart: no part {part!r}") from None
+
+
 def cmd_restart(a: argparse.Namespace) -> None:
     d = run_dir()
     starts = []
-    for name in a.case:
+    for name in restart_cases(a.part, a.case):
         v = log_values(d, [f"ten_{name}", f"tstop_{name}"])
         w = read_wrdata(d / f"restart_{name}.txt", v[f"tstop_{name}"])
         starts.append(case_start(w, v[f"ten_{name}"], a.vdd, a.tail, name))
@@ -546,7 +564,8 @@ def main(argv: list[str] | None = None) -> int:
     s = sub.add_parser("restart", help="restart bench: t_restart_us, the worst case")
     s.add_argument("--vdd", type=float, required=True)
     s.add_argument("--tail", type=int, default=3)
-    s.add_argument("case", nargs="+", help="NAME: the deck wrote restart_NAME.txt and printed ten_NAME and tstop_NAME")
+    s.add_argument("--part", help="the deck's part, whose cases RESTART_PARTS gives")
+    s.add_argument("case", nargs="*", help="NAME: the deck wrote restart_NAME.txt and printed ten_NAME and tstop_NAME")
     s.set_defaults(fn=cmd_restart)
 
     s = sub.add_parser("ramp", help="ramp bench: t_ramp_us, en_vddfirst_v, idd_vddfirst_ua")
