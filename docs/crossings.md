@@ -34,8 +34,9 @@ figure is schematic. Mismatch samples were left out.
 Every block works at every crossing, and every row whose conditions the crossing meets holds.
 The enabled supply current of 70.4 uA at fast_low is above the 60 uA of the supply row, whose
 limit applies at 3.3 V, 27 C and the typical corner only. At the fast sign-off corner (ff,
-3.6 V, 125 C) the same bench gives about 70 uA too: the sensor's current follows I0, which is
-2.26 uA at 125 C on bcs resistors. No block needed mending, so no crossing was added as a row.
+3.6 V, 125 C) the same bench gives 71.6 uA (`signoff sim signoff/tareperiod.toml supply
+--corner fast`, commit ff34a17): the sensor's current follows I0, which is 2.26 uA at 125 C on
+bcs resistors. No block needed mending, so no crossing was added as a row.
 
 ## The 1 ms supply ramp at fast
 
