@@ -77,8 +77,9 @@ These were found by reading and hand calculation before any circuit existed.
      - restart and ramp benches; every bench drives en_lv through tp_lvl; the fault
        no_startup removes the injector.
      - rows restart_time, ramp_start_time, slow_ramp_start_time, vdd_first_enable,
-       vdd_first_current; fault no_startup
-     - met
+       vdd_first_current; faults no_startup and core_enable_swapped
+     - rows met. The fault no_startup is a listed miss: tp_opamp's start-up clamp starts the
+       core without the injector. core_enable_swapped fails the startup row as it must
    * - DR-9
      - B
      - The loop bench could sit at the all-off operating point and report no gain.

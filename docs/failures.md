@@ -160,3 +160,9 @@ the block benches named in each entry or from the sign-off run that the README n
     iteration). Fix: selft=0 on every npn13G2; at these currents the heating is below 10 mK. The
     noise post now refuses operating points at +-2 C that differ from the centre's by more than
     10 %, and a core current in the noise or ac runs more than 5 % from the centre's.
+37. **The planted fault that removes tp_startup was no longer caught**: the startup row passed
+    with the injector gone (5.37 us at tt in the fault run). Cause: tp_opamp's start-up clamp
+    (MNk0 to MNk2) pulls og low whenever the core is dead, so it starts the core on its own.
+    The fault stays as a listed miss, and a second fault, EN and ENB swapped on tp_core, holds
+    the startup row to a dead core. Whether the injector stays as a second start-up path is
+    open.
