@@ -172,7 +172,8 @@ These were shown by simulation of the first cut unless marked read.
      - npn arrays of 20 instances, a wider resistor, a 60u/4u input pair and 6u/10u mirror;
        a first-charge boost shortens the first ramp.
      - rows startup_time_mismatch_tt and startup_time_mismatch_slow; period_spread
-     - see the README
+     - met: 13.73 us worst of 40 samples at slow, 5.77 us of 30 at tt; the period's
+       sigma/mean 1.98 % at tt
    * - DR-14
      - A
      - At slow and 3.6 V a part with I0 30 % low relaxed: the injector fired every 5.5 us and
@@ -180,7 +181,7 @@ These were shown by simulation of the first cut unless marked read.
      - The injector's release has hysteresis; the startup post refuses an I0 that still moves
        over the last periods.
      - lowi0 bench, row startup_low_current; tests/test_period.py relaxing cases
-     - see the README
+     - met: 15.81 us with I0 at 0.369 uA
    * - DR-15
      - B
      - At the 125 C period the RTL accepted an oscillator 2x to 10x slow with no error.
@@ -200,7 +201,8 @@ These were shown by simulation of the first cut unless marked read.
      - Supply ramps moved to the ramp and ramp_slow benches. The 1 ms ramp at fast still takes
        over 15 minutes, so it runs outside CI (make slow-ramp-fast) and is listed as such.
      - CI time and the longest run in the README; docs/crossings.md for the fast ramp
-     - see the README
+     - met in CI: 30 min 35 s, longest run 8 min 5 s (ramp_slow at tt); the fast 1 ms ramp
+       is listed in signoff/pending
    * - DR-18
      - B
      - The posts' I0 band followed the corner's name, and I0 came from a replica resistor
@@ -227,7 +229,7 @@ These were shown by simulation of the first cut unless marked read.
      - Phase margin of 60.8, 62.2 and 60.9 deg left little room for mismatch.
      - Opamp compensation reworked with the new core; 60 deg is a target, 55 deg the limit.
      - rows loop_phase_margin_mismatch_tt and loop_phase_margin_mismatch_corners
-     - see the README
+     - met: 72.9 deg worst (fast, sample 4), above the 60 deg target
    * - DR-22
      - B
      - VDD ramping with VDD_CORE at 0 V was never simulated (read).

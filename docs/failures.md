@@ -114,7 +114,8 @@ the block benches named in each entry or from the sign-off run that the README n
     against a delta-Vbe of 61 to 77 mV. Start-up was the core plus about 2.5 periods because vc
     first climbed from 0 V to 2 Vbe. Fix: Q1 and Q2 as 20 instances each, a wider resistor
     (2u x 112u), a 60u/4u pair and a 6u/10u mirror, and a first-charge boost of about 3 I0 into
-    vc until the first comparator edge. sigma(I0)/I0 is 1.3 % at tt in 30 samples (core bench).
+    vc until the first comparator edge. sigma(I0)/I0 is 1.3 % at tt in 30 samples (loop bench,
+    commit ff34a17).
 25. **At slow and 3.6 V a part with I0 30 % low relaxed**: the injector fired every 5.5 us and
     the oscillator locked 5.3 % off. Cause: the injector let go as soon as the sense copy beat
     its pull-down, and took over again as I0 sagged. Fix: MNhy, a weak pull-down from inj onto

@@ -8,7 +8,7 @@ layout and mismatch. They gate nothing; the limits stay in the specification's r
 | I0 spread at tt | sigma(I0)/I0 <= 2 % | 1.32 % (30 samples, I0 in the core's resistor) | loop, A |
 | Phase margin in every mismatch sample | >= 60 deg | 72.9 deg worst (fast sample 4) | loop, A |
 | Loop UGF at slow | <= 1.5 MHz | 0.55 MHz | loop, A |
-| Start-up at slow in every mismatch sample | <= 16 us | STARTUP_SLOW_WORST | startup, B |
+| Start-up at slow in every mismatch sample | <= 16 us | 13.73 us worst of 40 samples (3.0 V, sample 20) | startup, B |
 | Break-before-make of every switch pair | > 0 at both edges | 0.036 ns worst (fast_low) | switches, C |
 | Supply shift split per contributor | <= 0.185 % of T at fast in all | not measured: the psr bench gives the total only | - |
 | Comparator delay at fast | 5 ns | not measured on the present cells: no bench in the project isolates it | - |
