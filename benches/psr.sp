@@ -23,8 +23,9 @@ set wr_vecnames
 tran 1n 2n 0 1n uic
 let vsup = @vpar[dc]
 let theta = @rpar[temp]
-* run length: start-up and 9 of the slowest periods at this temperature and process, as in
-* conv4; 5 ns steps give the same periods as 2 ns to 4e-5 of T in half the time
+* run length: start-up and 9 periods at this temperature and process, estimated as in conv4
+* but without its 1.5 margin; 5 ns steps give the same periods as 2 ns to 4e-5 of T in half the
+* time
 let tslow = 2.75u * exp(0.0076 * (27 - theta)) * @vkp[dc]
 let tstop = 14u + 9 * tslow
 let tminus = theta - 2
