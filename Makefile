@@ -9,10 +9,13 @@ NPROC       := $(shell nproc)
 CELLS       := tp_ptat tp_opamp tp_mirror tp_thresh tp_comp tp_startup tp_lvl
 NETLISTS    := $(CELLS:%=build/netlist/%.spice)
 XSCHEM      := xschem -n -s -q -x --rcfile xschemrc
+KLAYOUT_PY  ?= $(or $(PYTHON_EXE),python3)
+MAGIC       := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT      := $(wildcard layout/*.tcl layout/*.py)
 
-.PHONY: all schematics netlists cosim logic kat run test signoff pending crossings slow-ramp-fast clean
+.PHONY: all schematics netlists layout layout-png rule-margins cosim logic kat run test signoff pending crossings slow-ramp-fast clean
 
-all: netlists cosim
+all: netlists layout cosim
 
 # The schematics are generated from their device tables and committed; tests/test_schematics.py
 # checks that the committed ones are what the tables give.
@@ -27,6 +30,35 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	cd xschem && $(XSCHEM) -o $(CURDIR)/$(@D) -N $*.spice $*.sch
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 	@if grep -qE '\bnet[0-9]+\b' $@; then echo "$@: unlabelled net (xschem's netN) in $*"; exit 1; fi
+
+# tp_core's schematic for LVS and for --schematic runs: the hand-written level and its two leaves.
+build/netlist/tp_core.spice: netlist/tp_core.spice build/netlist/tp_ptat.spice build/netlist/tp_opamp.spice
+	cat $^ > $@
+
+# LAYOUT
+# Magic writes rhigh without EXTBlock and nSD; fix_res.py adds them (kit notes).
+layout: build/layout/tp_core.gds build/layout/tp_core_pex.spice
+
+build/layout/npn13G2_nx4.gds: layout/npn_nx4.py
+	@mkdir -p $(@D)
+	$(KLAYOUT_PY) $< $@
+
+build/layout/tp_core.gds: $(LAYOUT) build/layout/npn13G2_nx4.gds
+	@mkdir -p $(@D)
+	$(MAGIC) layout/write_gds.tcl </dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	@test -s build/layout/tp_core_magic.gds || { tail -20 build/layout/magic.log; echo "Magic wrote no GDS"; exit 1; }
+	$(KLAYOUT_PY) layout/fix_res.py build/layout/tp_core_magic.gds $@
+
+# Magic's extraction through signoff, then the schematic's instance settings (tools/pex_params.py).
+build/layout/tp_core_pex.spice: build/layout/tp_core.gds build/netlist/tp_core.spice tools/pex_params.py
+	signoff extract -D pex= signoff/tp_core.toml tp_core
+	$(PYTHON) tools/pex_params.py build/extracted/tp_core.spice $@
+
+layout-png: build/layout/tp_core.gds
+	$(KLAYOUT_PY) tools/layout_png.py $< docs/tp_core_layout.png
+
+rule-margins: build/layout/tp_core.gds
+	$(KLAYOUT_PY) tools/rulemargins.py $<
 
 cosim: build/tb/tp_ctrl_cosim.vvp
 
@@ -44,18 +76,23 @@ logic: build/tb/tp_ctrl_tb.vvp
 kat:
 	$(PYTHON) -m pytest -q tests
 
-run: netlists cosim
+run: netlists layout cosim
 	$(PYTHON) tools/readout.py
 
-signoff: netlists cosim
+signoff: netlists layout cosim
+	signoff run -j $(NPROC) signoff/tp_core.toml
 	signoff run -j $(NPROC) signoff/tareperiod.toml
 
 pending:
 	@echo "---- signoff/pending: open items ----"
 	@cat signoff/pending
 
-test: netlists cosim kat
-	signoff run -j $(NPROC) signoff/tareperiod.toml; rc=$$?; $(MAKE) -s pending; exit $$rc
+# tp_core's own configuration first: its DRC, LVS, extraction, loop_core row and layout fault.
+test: netlists layout cosim kat
+	$(KLAYOUT_PY) tools/rulemargins.py build/layout/tp_core.gds
+	signoff run -j $(NPROC) signoff/tp_core.toml; core=$$?; \
+	signoff run -j $(NPROC) signoff/tareperiod.toml; rc=$$?; \
+	$(MAKE) -s pending; test $$core -eq 0 && exit $$rc || exit $$core
 
 # Crossings of the ranges, once outside CI: each block's shortest bench at the slow corner and at
 # the three crossing corners of crossings/crossings.toml.

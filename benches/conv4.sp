@@ -22,7 +22,6 @@ adac [den ddone dbusy derr dcnt d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d1
 .model toana dac_bridge out_low=0 out_high={vdd_core} out_undef=0 t_rise=0.2n t_fall=0.2n
 * the kit's resistor and capacitor corners, as a number for the control section
 Vpar  par 0 {rsh_rhigh / 1360 * cap_cpara}
-.include $ROOT/netlist/tp_core.spice
 .include $ROOT/netlist/tareperiod.spice
 .control
 set num_threads=1

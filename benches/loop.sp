@@ -14,7 +14,6 @@ Vcore vcore 0 {vdd_core}
 Ven   en_lv 0 {vdd_core}
 Xdut  vdd 0 vcore en_lv osc_lv tareperiod brk_v={bv} brk_i={bi}
 Cosc  osc_lv 0 10f
-.include $ROOT/netlist/tp_core.spice
 .include $ROOT/netlist/tareperiod.spice
 .control
 set num_threads=1
@@ -23,7 +22,7 @@ alter @c.xdut.xmir.xct.c1[capacitance]=1u
 * no separate op: a second transient would start where the first ended
 ac dec 40 10 1g
 * ibody reads negative for a current from nb into nq
-let i0_op_ua = -1e6 * @n.xdut.xcore.xptat.xr1.nr1[ibody]
+let i0_op_ua = -1e6 * @n.xdut.xcore.xr1.nr1[ibody]
 echo "i0_op_ua = $&i0_op_ua"
 let tv = -v(xdut.og)/v(xdut.pg)
 alterparam bv = 0

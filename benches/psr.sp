@@ -12,7 +12,6 @@ Vpar  par 0 {vdd}
 Rpar  par 0 1meg
 * the kit's resistor and capacitor corners
 Vkp   kp 0 {rsh_rhigh / 1360 * cap_cpara}
-.include $ROOT/netlist/tp_core.spice
 .include $ROOT/netlist/tareperiod.spice
 .control
 set num_threads=1

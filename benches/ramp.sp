@@ -12,7 +12,6 @@ Cosc  osc_lv 0 10f
 * the corner's supply and the kit's resistor and capacitor corners, as numbers for the control
 Vsup  sup 0 {vdd}
 Vpar  par 0 {rsh_rhigh / 1360 * cap_cpara}
-.include $ROOT/netlist/tp_core.spice
 .include $ROOT/netlist/tareperiod.spice
 .control
 set num_threads=1
@@ -36,7 +35,7 @@ if watch < 42u
 end
 let stop1us = 1u + 1u * vop / vsup + watch
 set stop1us = $&stop1us
-save xdut.up xdut.en vdd vdd#branch @n.xdut.xcore.xptat.xr1.nr1[ibody]
+save xdut.up xdut.en vdd vdd#branch @n.xdut.xcore.xr1.nr1[ibody]
 
 * EN HIGH, VDD IN 1 US
 alterparam tr0 = 1u
@@ -47,7 +46,7 @@ reset
 tran 2n $stop1us 0 5n uic
 let up = v(xdut.up)
 * ibody reads negative for a current from nb into nq
-let i0 = -@n.xdut.xcore.xptat.xr1.nr1[ibody]
+let i0 = -@n.xdut.xcore.xr1.nr1[ibody]
 wrdata ramp_ramp1us.txt up i0
 echo "rampstart_ramp1us = 1e-6"
 echo "ramplen_ramp1us = 1e-6"

@@ -9,7 +9,6 @@ Cosc  osc_lv 0 10f
 * the corner's supply and the kit's resistor and capacitor corners, as numbers for the control
 Vsup  sup 0 {vdd}
 Vpar  par 0 {rsh_rhigh / 1360 * cap_cpara}
-.include $ROOT/netlist/tp_core.spice
 .include $ROOT/netlist/tareperiod.spice
 * The oscillator's edges, some 550 time points a period, set the run time: 7 minutes at tt, 5 at
 * slow and over 15 at fast, whatever the step limit. Looser tolerances stop the oscillator or the
@@ -39,11 +38,11 @@ set stop = $&stop
 set from = $&from
 
 * The oscillator comes alive near 1.8 V, some 500 us into the ramp, and costs most of the run.
-save xdut.up @n.xdut.xcore.xptat.xr1.nr1[ibody]
+save xdut.up @n.xdut.xcore.xr1.nr1[ibody]
 tran 2n $stop $from 10n uic
 let up = v(xdut.up)
 * ibody reads negative for a current from nb into nq
-let i0 = -@n.xdut.xcore.xptat.xr1.nr1[ibody]
+let i0 = -@n.xdut.xcore.xr1.nr1[ibody]
 wrdata ramp_ramp1ms.txt up i0
 echo "rampstart_ramp1ms = 1e-6"
 echo "ramplen_ramp1ms = 1e-3"

@@ -14,7 +14,6 @@ Cosc  osc_lv 0 10f
 * the kit's resistor and capacitor corners, as a number for the control section
 Vpar  par 0 {rsh_rhigh / 1360 * cap_cpara}
 Vpart npart 0 {part}
-.include $ROOT/netlist/tp_core.spice
 .include $ROOT/netlist/tareperiod.spice
 * KLU and 40 iterations a step shorten the run, as in ramp_slow.sp.
 .option klu itl4=40
@@ -57,7 +56,7 @@ set stopmid = $&stopmid
 set from1 = $&from1
 set from20 = $&from20
 set from200 = $&from200
-save xdut.up @n.xdut.xcore.xptat.xr1.nr1[ibody]
+save xdut.up @n.xdut.xcore.xr1.nr1[ibody]
 
 * OFF 1 US
 if part = 1
@@ -68,7 +67,7 @@ reset
 tran 2n $stop1 $from1 5n uic
 let up = v(xdut.up)
 * ibody reads negative for a current from nb into nq
-let i0 = -@n.xdut.xcore.xptat.xr1.nr1[ibody]
+let i0 = -@n.xdut.xcore.xr1.nr1[ibody]
 wrdata restart_off1.txt up i0
 echo "ten_off1 = $on1"
 echo "tstop_off1 = $stop1"
@@ -81,7 +80,7 @@ alterparam t3 = $on20
 reset
 tran 2n $stop20 $from20 5n uic
 let up = v(xdut.up)
-let i0 = -@n.xdut.xcore.xptat.xr1.nr1[ibody]
+let i0 = -@n.xdut.xcore.xr1.nr1[ibody]
 wrdata restart_off20.txt up i0
 echo "ten_off20 = $on20"
 echo "tstop_off20 = $stop20"
@@ -94,7 +93,7 @@ alterparam t3 = $on200
 reset
 tran 2n $stop200 $from200 5n uic
 let up = v(xdut.up)
-let i0 = -@n.xdut.xcore.xptat.xr1.nr1[ibody]
+let i0 = -@n.xdut.xcore.xr1.nr1[ibody]
 wrdata restart_off200.txt up i0
 echo "ten_off200 = $on200"
 echo "tstop_off200 = $stop200"
@@ -107,7 +106,7 @@ alterparam t3 = 5u
 reset
 tran 2n $stopmid 4u 5n uic
 let up = v(xdut.up)
-let i0 = -@n.xdut.xcore.xptat.xr1.nr1[ibody]
+let i0 = -@n.xdut.xcore.xr1.nr1[ibody]
 wrdata restart_midstart.txt up i0
 echo "ten_midstart = 5e-6"
 echo "tstop_midstart = $stopmid"

@@ -6,15 +6,14 @@ Vcore vcore 0 pwl(0 0 1u 0 2u {vdd_core})
 Ven   en_lv 0 pwl(0 0 5u 0 5.01u {vdd_core})
 Xdut  vdd 0 vcore en_lv osc_lv tareperiod
 Cosc  osc_lv 0 10f
-.include $ROOT/netlist/tp_core.spice
 .include $ROOT/netlist/tareperiod.spice
 .control
 set num_threads=1
-save xdut.up @n.xdut.xcore.xptat.xr1.nr1[ibody]
+save xdut.up @n.xdut.xcore.xr1.nr1[ibody]
 tran 2n 70u 0 5n uic
 let up = v(xdut.up)
 * ibody reads negative for a current from nb into nq
-let i0 = -@n.xdut.xcore.xptat.xr1.nr1[ibody]
+let i0 = -@n.xdut.xcore.xr1.nr1[ibody]
 set wr_singlescale
 set wr_vecnames
 wrdata startup.txt up i0

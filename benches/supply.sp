@@ -8,7 +8,6 @@ Vcore vcore 0 pwl(0 0 0.5u {vdd_core} 82u {vdd_core} 82.1u 0)
 Ven   en_lv 0 pwl(0 0 1u 0 1.01u {vdd_core} 61u {vdd_core} 61.01u 0)
 Xdut  vdd 0 vcore en_lv osc_lv tareperiod
 Cosc  osc_lv 0 10f
-.include $ROOT/netlist/tp_core.spice
 .include $ROOT/netlist/tareperiod.spice
 .control
 set num_threads=1

@@ -9,7 +9,6 @@ Cosc  osc_lv 0 10f
 Vpar  par 0 {vdd}
 Rpar  par 0 1meg
 
-.include $ROOT/netlist/tp_core.spice
 .include $ROOT/netlist/tareperiod.spice
 
 .control

@@ -32,8 +32,11 @@ These were found by reading and hand calculation before any circuit existed.
      - A
      - Phase margin measured on tp_core alone misses the consumers' gates and the pg wiring,
        and falls from 60 to about 48 deg.
-     - The loop is broken between og and pg inside the whole tareperiod.
-     - loop bench, rows loop_phase_margin and the two mismatch rows
+     - The loop is broken between og and pg inside the whole tareperiod. tp_core's own
+       loop_core bench lumps the consumers' gates and wiring on pg (0.90 pF) and pc
+       (0.36 pF), taken from the pg_load bench at the three corners.
+     - loop bench, rows loop_phase_margin and the two mismatch rows; loop_core in
+       signoff/tp_core.toml
      - met
    * - DR-3
      - B
@@ -97,9 +100,11 @@ These were found by reading and hand calculation before any circuit existed.
    * - DR-11
      - A
      - The mirror's interdigitation string inverted the 5:1 ratio.
-     - Units named for their node: D M5 M5 M5 M1 M5 M5 M5 M5 M1 M5 M5 M5 D.
-     - LVS of the drawn core
-     - open: layout not drawn
+     - Units named for their node, drawn in 1 um halves as D A1 A2 A3 B A4 A5 A5 A4 B A3 A2
+       A1 D (A to node A, B to node B).
+     - LVS of the drawn core in signoff/tp_core.toml; the fault q2_unit_on_na shows that LVS
+       catches a unit on the wrong node
+     - met
    * - DR-12
      - A
      - A cubic from 1/theta alone leaves 2.65 C after the trim.

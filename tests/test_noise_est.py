@@ -47,16 +47,16 @@ def test_quantisation_alone_at_fast():
     assert q == pytest.approx(0.095, abs=0.001)
 
 
-SLOW = {"vswing_v": 0.75, "i0_src_ua": 0.5275, "ct_pf": 2.2035,
-        "vsw_minus_v": 0.7524, "i0_minus_ua": 0.5205, "vsw_plus_v": 0.7476, "i0_plus_ua": 0.5346,
+SLOW = {"vswing_v": 0.75, "i0_src_ua": 0.4979, "i0_core_ua": 0.5275, "ct_pf": 2.2035,
+        "vsw_minus_v": 0.7524, "i0_minus_ua": 0.4913, "vsw_plus_v": 0.7476, "i0_plus_ua": 0.5046,
         "i0_noise_ua": 0.5275, "i0_ac_ua": 0.5275}
 
 
 def test_period_and_slope_at_slow():
     ct, i0, t, slope = noise_est.period_and_slope(SLOW)
-    assert t == pytest.approx(2 * 2.2035e-12 * 0.75 / 0.5275e-6, rel=1e-9)
+    assert t == pytest.approx(2 * 2.2035e-12 * 0.75 / 0.4979e-6, rel=1e-9)
     # swing falls and current rises with temperature: about -1 %/C here
-    assert slope == pytest.approx(math.log((0.7476 / 0.5346) / (0.7524 / 0.5205)) / 4, rel=1e-9)
+    assert slope == pytest.approx(math.log((0.7476 / 0.5046) / (0.7524 / 0.4913)) / 4, rel=1e-9)
     assert -0.012 < slope < -0.006
 
 

@@ -99,14 +99,15 @@ def period_and_slope(v: dict[str, float]) -> tuple[float, float, float, float]:
 
     The points at -2 C and +2 C must be the running sensor's: a swing or a current more than
     10 % from the centre's means that the solver found another state there. The core's current
-    from the noise and ac runs' own operating points must be the centre's within 5 %.
+    (R's) from the noise and ac runs' own operating points must be the centre's within 5 %; the
+    mirror's source, a copy, may differ from it by the copy's ratio.
     """
     ct = 1e-12 * v["ct_pf"]
     i0 = 1e-6 * v["i0_src_ua"]
     if i0 <= 0 or v["vswing_v"] <= 0 or ct <= 0:
         raise WaveformError(f"I0 {i0:.3g} A, swing {v['vswing_v']:.3g} V, CT {ct:.3g} F: not an operating sensor")
     for tag in ("i0_noise_ua", "i0_ac_ua"):
-        if not 0.95 < v[tag] / v["i0_src_ua"] < 1.05:
+        if not 0.95 < v[tag] / v["i0_core_ua"] < 1.05:
             raise WaveformError(f"{tag} {v[tag]:.3g} uA: the noise or ac run did not find the running core")
     for tag, sw, cur in (("-2 C", v["vsw_minus_v"], v["i0_minus_ua"]),
                          ("+2 C", v["vsw_plus_v"], v["i0_plus_ua"])):
@@ -134,8 +135,8 @@ def main() -> int:
     """
     try:
         d = period.run_dir()
-        v = period.log_values(d, ["vswing_v", "i0_src_ua", "ct_pf", "vsw_minus_v", "i0_minus_ua",
-                                  "vsw_plus_v", "i0_plus_ua", "i0_noise_ua", "i0_ac_ua"])
+        v = period.log_values(d, ["vswing_v", "i0_src_ua", "i0_core_ua", "ct_pf", "vsw_minus_v",
+                                  "i0_minus_ua", "vsw_plus_v", "i0_plus_ua", "i0_noise_ua", "i0_ac_ua"])
         ct, i0, t, slope = period_and_slope(v)
         ramp = i0 / ct
 

@@ -8,10 +8,11 @@ def npn_nx(name, c, b, e, nx, why, sub='VSS'):
 
 
 CELL = 'tp_ptat'
-ABOUT = 'PTAT core: Q1 20 x Nx1, Q2 20 x Nx4 + R, 5:1 cascode mirror'
-PORTS = [('VDD', 'inout'), ('VSS', 'inout'), ('EN', 'in'), ('ENB', 'in'), ('pg', 'in'), ('pc', 'out'), ('na', 'out'), ('nb', 'out')]
+ABOUT = 'PTAT core: Q1 20 x Nx1, Q2 20 x Nx4, 5:1 cascode mirror (R in tp_core)'
+PORTS = [('VDD', 'inout'), ('VSS', 'inout'), ('EN', 'in'), ('ENB', 'in'), ('pg', 'in'), ('pc', 'out'), ('na', 'out'), ('nb', 'out'), ('nq', 'out')]
 NOTES = [
     'tp_ptat: PTAT core. I0 = UT ln(20)/R into node B, 5 I0 into node A, cascode bias pc. EN low: pc = VDD, na = nb = VSS, every branch off (pg = VDD from tp_opamp).',
+    'R lies between nb and nq in tp_core, one level up, so that its current has one probe name in the schematic and the extraction.',
     'The kit draws a 10 % Is mismatch for every npn13G2 instance whatever its Nx, so Q1 and Q2 are 20 instances each: about 1 % sigma of I0 from the pair.',
     'Q2 takes Nx = 4 units rather than 80 small ones for the 1:4 emitter ratio, so that both arrays hold the same count for a common-centroid layout.',
 ]
@@ -30,8 +31,6 @@ DEVICES += [
 DEVICES += [npn(f'Q1u{k}', 'na', 'na', 'VSS', f'Q1 unit {k} of {NQ}, Nx 1') for k in range(1, NQ + 1)]
 DEVICES += [npn_nx(f'Q2u{k}', 'nq', 'nq', 'VSS', 4, f'Q2 unit {k} of {NQ}, Nx 4') for k in range(1, NQ + 1)]
 DEVICES += [
-    rhigh('R1', 'nb', 'nq', '2u', '112u',
-          '79 kohm: I0 = 1.00 uA at tt, sized by simulation; 2u wide for 0.3 % mismatch'),
     P('MPpc', 'n1', 'pg', 'VDD', '2u', '10u',
       'unit copy without cascode: conducts before pc exists, so pc follows pg at start-up'),
     N('MNpc1', 'n1', 'n1', 'VSS', '2u', '4u', 'pc mirror diode at I0'),

@@ -167,3 +167,52 @@ the block benches named in each entry or from the sign-off run that the README n
     The fault stays as a listed miss, and a second fault, EN and ENB swapped on tp_core, holds
     the startup row to a dead core. Whether the injector stays as a second start-up path is
     open.
+38. **A block saved with `save build/layout/CELL` came back empty**, and its GDS had the path as
+    its top cell. Cause: Magic 8.3 renames a cell saved under a path to that path, so a later
+    `load` or `getcell CELL` makes a new empty cell. Fix: `cellname filepath CELL build/layout`
+    and a bare `save` in every layout script.
+39. **Metal1 area (M1.d) on unused gate-contact strips** of the 0.45 um NMOS in tp_opamp and of
+    MPen in tp_ptat. Cause: the generator draws a contact bar at both gate ends, below the
+    0.09 um2 minimum when the gate is short. Fix: `topc 0` on MNk0, MNen1 and MNen2, and a Metal1
+    patch on MPen's bar.
+40. **Metal1 notches and spaces in the drawn blocks**: M1.b between the cascode drain strips and
+    the opamp's tail bar, and at MNpc1's gate-to-drain join; M1.e where a dummy's wide strap ran
+    0.21 um from the mirror's gate bar. Fix: the bar 0.18 um away, one rectangle for the join,
+    and the strap 0.26 um from the bar.
+41. **NW.e1 at the mirror's NWell tie**: 0.5 um of NWell around a thick-oxide tie where 0.62 um
+    is needed. Fix: the tie strip pulled in.
+42. **TV1.d on the Miller capacitor's top-plate tab**: the TopVia1 sat too near the edge of a
+    1.8 um TopMetal1 tab. Fix: the via centred in the tab.
+43. **LVS of the opamp found an extra PMOS, a floating drain and an unmatched tail well.** Cause:
+    the last input-pair unit's drain lay beyond the end of the d1 and v1 buses. Fix: the buses
+    run to the block's right edge.
+44. **M2.b in tp_core's top cell** at the pc track, where the mirror's and the opamp's pc runs
+    meet 0.6 um apart. Cause: a Metal2-to-Metal4 via stack at both ends left a 0.1 um Metal2
+    notch under the track, where only Metal3 was needed. Fix: via3 alone at the tracks.
+45. **The extracted core could not run the benches as they were.** Magic's netlist has no
+    selft=0 on the npn13G2 units (the solver stalls on self-heating, failure 36) and names R1
+    X13, so the benches' I0 probe found no device. Fix: tools/pex_params.py gives every
+    npn13g2 of Magic's extraction selft=0 and names the rhigh between nb and nq XR1, and
+    signoff takes that file as tp_core's extraction; R1 moved from tp_ptat to tp_core's own
+    netlist, so its probe, @n.xdut.xcore.xr1.nr1[ibody], is the same on the schematic and the
+    extraction.
+46. **The noise bench lost its operating points on the extracted core.** First 'singular
+    matrix' at the dummy npn13G2 units (every terminal on VSS); with them dropped, gmin and
+    source stepping failed on every op, where they had converged on the schematic, and the
+    transient op that ngspice falls back to failed at random: at -2 C, then at +2 C, and once
+    settled with tp_mirror's first-ramp boost set (2.1 uA from the source at slow). Tried and
+    dropped: a DC sweep of temp (half the period's temperature slope, -0.36 %/C against
+    -0.77 %/C, because the sweep does not re-evaluate the kit's temperature-dependent
+    parameters); optran with a 10 us supply ramp (found the all-off state); a 1 Tohm shunt on
+    every node (set the boost at slow, on the schematic too). Fix: pex_params.py drops the
+    shorted dummies, as LVS does, and moves each rhigh body's capacitance onto the resistor's
+    ends; the bench holds both mirrors' boost latch off, as it is after the first period;
+    every analysis after the first starts from a reset circuit, whose op then takes the same
+    path as the first; and the points at +-2 C are the ends of 40 us starts from a dead
+    circuit. The post's check that the noise and ac runs found the running core now compares
+    the core's own current, since the mirror's copy differs from it by the copy's ratio.
+47. **The drawn core lengthened the period by 4 % at tt** (2.874 us against 2.767 us) with I0
+    unchanged. Cause: the core's PTAT units are drawn as 1 um halves and the other blocks'
+    copies are 2 um units on the schematic, so the copies carry about 4 % less than I0 (0.960
+    uA in the noise bench). Kept: every row holds, and a fixed ratio is trimmed out; the other
+    blocks' copies are to be drawn as the same halves.
