@@ -99,11 +99,11 @@ test: netlists layout cosim kat
 CROSS_BENCHES := loop switches startup supply conv4
 CROSS_CORNERS := slow,fast_low,ss_bcs,ff_wcs
 
-crossings: netlists cosim
+crossings: netlists layout cosim
 	signoff sim -j $(NPROC) crossings/crossings.toml $(CROSS_BENCHES) --corner $(CROSS_CORNERS) --samples 0 --out build/crossings
 
 # The 1 ms supply ramp at the fast corner, outside CI: over 15 minutes of oscillation.
-slow-ramp-fast: netlists cosim
+slow-ramp-fast: netlists layout cosim
 	signoff sim signoff/tareperiod.toml ramp_slow --corner fast --samples 0 --out build/slow_ramp_fast
 
 clean:

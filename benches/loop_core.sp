@@ -1,9 +1,10 @@
 * loop_core: the PTAT loop of tp_core alone, with the rest of the sensor's load on pg and pc
 * Broken between og and pg by a Tian injection as in the loop bench: brk_v an AC voltage in
-* series, brk_i an AC current into og, one run each. The other blocks' gates are lumped: pg_load
-* gives 0.81 to 0.86 pF on pg and 0.25 to 0.32 pF on pc over the three corners; with the 40 fF of
-* pg and pc wiring in tareperiod that makes 0.90 pF and 0.36 pF. The operating point is the end of
-* a 40 us transient with the supply ramped in 10 us, and its I0 is printed.
+* series, brk_i an AC current into og, one run each. The other blocks' gates are lumped: the
+* pg_load bench gives 0.81 to 0.86 pF on pg and 0.25 to 0.32 pF on pc over the three corners
+* (signoff sim at tt, slow and fast, commit 243609e); with the 40 fF of pg and pc wiring in
+* tareperiod that makes 0.90 pF and 0.36 pF. The operating point is the end of a 40 us transient
+* with the supply ramped in 10 us, and its I0 is printed.
 .param bv=1 bi=0
 Vdd   vdd 0 {vdd}
 Venb  enb 0 0

@@ -177,8 +177,8 @@ These were shown by simulation of the first cut unless marked read.
      - npn arrays of 20 instances, a wider resistor, a 60u/4u input pair and 6u/10u mirror;
        a first-charge boost shortens the first ramp.
      - rows startup_time_mismatch_tt and startup_time_mismatch_slow; period_spread
-     - met: 13.73 us worst of 40 samples at slow, 5.77 us of 30 at tt; the period's
-       sigma/mean 1.98 % at tt
+     - met with the extracted core: 14.06 us worst of 40 samples at slow, 5.88 us of 30 at
+       tt; the period's sigma/mean 1.62 % at tt
    * - DR-14
      - A
      - At slow and 3.6 V a part with I0 30 % low relaxed: the injector fired every 5.5 us and
@@ -186,7 +186,7 @@ These were shown by simulation of the first cut unless marked read.
      - The injector's release has hysteresis; the startup post refuses an I0 that still moves
        over the last periods.
      - lowi0 bench, row startup_low_current; tests/test_period.py relaxing cases
-     - met: 15.81 us with I0 at 0.369 uA
+     - met with the extracted core: 16.84 us with I0 at 0.369 uA
    * - DR-15
      - B
      - At the 125 C period the RTL accepted an oscillator 2x to 10x slow with no error.
@@ -234,7 +234,7 @@ These were shown by simulation of the first cut unless marked read.
      - Phase margin of 60.8, 62.2 and 60.9 deg left little room for mismatch.
      - Opamp compensation reworked with the new core; 60 deg is a target, 55 deg the limit.
      - rows loop_phase_margin_mismatch_tt and loop_phase_margin_mismatch_corners
-     - met: 72.9 deg worst (fast, sample 4), above the 60 deg target
+     - met with the extracted core: 73.5 deg worst (fast, sample 4), above the 60 deg target
    * - DR-22
      - B
      - VDD ramping with VDD_CORE at 0 V was never simulated (read).
@@ -253,3 +253,44 @@ These were shown by simulation of the first cut unless marked read.
      - This file is the one record; comments and documents stand alone.
      - reading
      - met (read)
+
+Findings on the drawn core
+--------------------------
+
+These were met while tp_core was drawn, extracted and put back into the benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 3 22 22 18 12
+
+   * - Id
+     - Sev
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+     - Status
+   * - L-1
+     - B
+     - The core's PTAT units are drawn as 1 um halves while the other blocks' copies are
+       2 um units: the copies carry about 4 % less than I0 at tt and 6 % at slow, and the
+       period grows by as much.
+     - None yet: a fixed ratio is trimmed out; the copies are to be drawn as the same halves.
+     - noise bench (i0_src_ua against i0_core_ua); model bench for the ratio over temperature
+     - open: other blocks not drawn
+   * - L-2
+     - A
+     - Magic's extraction carried no selft=0, named R1 by number, kept shorted dummies and left
+       each rhigh body a node with only capacitance; the benches lost their I0 probe and the
+       noise bench its operating points.
+     - tools/pex_params.py writes the netlist that signoff simulates from Magic's; R1 moved
+       to tp_core's own netlist; the noise bench resets before each analysis and takes its
+       points at +-2 C from transient starts.
+     - signoff's pex and lvs checks of that netlist; every bench in CI
+     - met
+   * - L-3
+     - B
+     - loop_core needs the load of the rest of the sensor on pg and pc.
+     - pg_load bench (signoff sim at each corner, commit 243609e): 0.81 to 0.86 pF on pg and
+       0.25 to 0.32 pF on pc; loop_core lumps 0.90 pF and 0.36 pF with the wiring.
+     - row loop_core_phase_margin in signoff/tp_core.toml
+     - met: 70.9 deg worst (fast)

@@ -8,9 +8,10 @@ import subprocess
 import sys
 
 # Untrimmed reading, theta = 27 C + ln(T / T_NOM) / SLOPE_NOM, until the curve and trim exist.
-# Both figures are the psr bench's at tt and 3.3 V (signoff sim of commit ff34a17, 2026-12-25).
-T_NOM_US = 2.7675       # period_v33_us
-SLOPE_NOM = -0.0075723  # d ln T / d theta, 1/C
+# Both figures are the psr bench's at tt and 3.3 V, with tp_core extracted (the clean-clone CI
+# run of commit 243609e, 2026-12-25).
+T_NOM_US = 2.873868     # period_v33_us
+SLOPE_NOM = -0.0077745  # d ln T / d theta, 1/C
 TCLK_US = 0.03125
 N = 4
 

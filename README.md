@@ -33,54 +33,67 @@ extraction; the other blocks are still schematic. What is not built or not met i
 
 ## Results
 
-From `.ci/run` (which calls `make test`, and so `signoff run signoff/tareperiod.toml`) on a
-clean clone of commit a28b88c with an empty HOME, 2026-12-25, on 8 cores. It ended SIGNOFF
-OPEN: only rows and faults on the pending list failed. CI took 30 min 35 s; the spec check took
-27 min 22 s and its longest ngspice run, ramp_slow at tt, took 8 min 5 s. Every figure is
-**schematic**: the leaf cells' xschem netlists with schematic wire loads, no layout. Corners: tt
-(3.3 V, 27 C), slow (ss, 3.0 V, -40 C, wcs), fast (ff, 3.6 V, 125 C, bcs). Mismatch rows use
+From `.ci/run` (which calls `make test`, and so `signoff run` on `signoff/tp_core.toml` and on
+`signoff/tareperiod.toml`) on a clean clone of commit 243609e with an empty HOME, 2026-12-25,
+on 8 cores. tp_core ended SIGNOFF PASS and tareperiod SIGNOFF OPEN: only rows and faults on
+the pending list failed. CI took 30 min 54 s; tareperiod's spec check took 27 min 24 s. Corners:
+tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, wcs), fast (ff, 3.6 V, 125 C, bcs). Mismatch rows use
 fixed seeds and give the worst sample. Rows marked stretch gate nothing; rows marked project
 are the project's own.
 
-| Row | Figure | Limit | tt | slow | fast | Status |
-|---|---|---|---|---|---|---|
-| startup_time | startup.t_start_us | <= 20 us | 5.16 | 12.61 | 2.05 | met |
-| startup_time_mismatch_tt (project, 30 samples) | startup.t_start_us | <= 20 us | 5.77 (sample 2) | - | - | met |
-| startup_time_mismatch_slow (project, 20 samples at 3.0 V and 20 at 3.6 V) | startup.t_start_us | <= 20 us | - | 13.73 (3.0 V, sample 20); 12.51 (3.6 V, sample 20) | - | met |
-| startup_low_current (project, I0 30 % low, 3.6 V) | lowi0.t_start_us | <= 20 us | - | 15.81 (I0 0.369 uA) | - | met |
-| period_spread (project, printed) | startup.period_us, sigma/mean of 30 samples | - | 1.98 % | - | - | printed |
-| loop_phase_margin | loop.pm_deg | >= 55 deg | 80.9 | 85.3 | 73.2 | met |
-| loop_phase_margin_mismatch_tt (project, 30 samples) | loop.pm_deg | >= 55 deg | 80.6 (sample 17) | - | - | met |
-| loop_phase_margin_mismatch_corners (project, 10 samples each) | loop.pm_deg | >= 55 deg | - | 84.8 (sample 8) | 72.9 (sample 4) | met |
-| (loop UGF, printed) | loop.ugf_mhz | - | 0.72 | 0.55 | 1.03 | - |
-| supply_current_on | supply.idd_on_ua | <= 60 uA, tt | 31.9 | - | - | met |
-| supply_current_off | supply.idd_off_ua | <= 1 uA, fast | - | - | 0.0076 | met |
-| supply_shift | psr.shift_c | <= 0.5 C | 0.044 | 0.024 | 0.083 | met |
-| conversion_typical | conv4.code_err_lsb | <= 1 LSB, tt | 0.24 (code 354) | - | - | met |
-| conversion_corners | conv4.code_err_lsb | <= 1 LSB | 0.24 | 0.08 | 0.11 | met |
-| logic_bench | logic.failures | 0 | 0 of 141 cases | - | - | met |
-| restart_time (project) | restart.t_restart_us | <= 20 us | 5.03 | 12.47 | 2.06 | met |
-| ramp_start_time (project, 1 us ramp) | ramp.t_ramp_us | <= 20 us | 6.26 | 15.30 | 1.92 | met |
-| slow_ramp_start_time (project, 1 ms ramp) | ramp_slow.t_ramp_us | <= 20 us | 6.59 | 10.70 | 1.46, outside CI | met |
-| vdd_first_enable (project) | ramp.en_vddfirst_v | <= 0.5 V | 0.14 | 0.16 | 0.45 | met |
-| vdd_first_current (project) | ramp.idd_vddfirst_ua | <= 1 uA | 0.0002 | 0.0008 | 0.0079 | met |
-| switch_break_before_make (project) | switches.gap_ns | >= 0 ns | 0.07 | 0.11 | 0.042 | met |
-| trimmed_error | model.trim_err_c | <= 2 C | - | - | - | pending: the model is not built |
-| model_vs_transistors | model.model_err_pct | <= 0.3 % | - | - | - | pending: the model is not built |
-| flow_setup_slack, flow_hold_slack, flow_violations | flow.* | >= 0 ns, >= 0 ns, 0 | - | - | - | pending: the flow is not built |
-| resolution (stretch, estimate) | noise.res_c | <= 0.1 C | 0.124 | 0.110 | 0.170 | missed |
-| startup_time_stretch (stretch) | startup.t_start_us | <= 5 us | 5.16 | 12.61 | 2.05 | missed at tt and slow |
-| untrimmed_spread (stretch, reported) | model.untrim_err_c | none | - | - | - | the model is not built |
+The column "Basis" says what was simulated. **extracted core**: tp_core's Magic extraction
+(devices and wiring capacitance) with the other blocks' xschem netlists and their schematic
+wire loads; signoff's table calls these "met on the schematic", because those blocks are not
+drawn. **RTL**: the conversion control alone.
 
-The same run: I0 0.999 / 0.527 / 2.260 uA and the period 2.767 / 6.444 / 0.915 us at tt /
-slow / fast (startup bench). The planted fault core_enable_swapped (EN and ENB swapped on the
-core) turns startup_time from met to missed, as it must. The fault no_startup (tp_startup
-removed) is a listed miss: tp_opamp's start-up clamp starts the core without the injector.
+| Row | Figure | Limit | tt | slow | fast | Basis | Status |
+|---|---|---|---|---|---|---|---|
+| startup_time | startup.t_start_us | <= 20 us | 5.36 | 13.22 | 2.09 | extracted core | met |
+| startup_time_mismatch_tt (project, 30 samples) | startup.t_start_us | <= 20 us | 5.88 (sample 25) | - | - | extracted core | met |
+| startup_time_mismatch_slow (project, 20 samples at 3.0 V and 20 at 3.6 V) | startup.t_start_us | <= 20 us | - | 14.06 (3.0 V, sample 4); 12.94 (3.6 V, sample 4) | - | extracted core | met |
+| startup_low_current (project, I0 30 % low, 3.6 V) | lowi0.t_start_us | <= 20 us | - | 16.84 (I0 0.369 uA) | - | extracted core | met |
+| period_spread (project, printed) | startup.period_us, sigma/mean of 30 samples | - | 1.62 % | - | - | extracted core | printed |
+| loop_phase_margin | loop.pm_deg | >= 55 deg | 79.5 | 83.0 | 75.1 | extracted core | met |
+| loop_phase_margin_mismatch_tt (project, 30 samples) | loop.pm_deg | >= 55 deg | 78.2 (sample 22) | - | - | extracted core | met |
+| loop_phase_margin_mismatch_corners (project, 10 samples each) | loop.pm_deg | >= 55 deg | - | 82.3 (sample 6) | 73.5 (sample 4) | extracted core | met |
+| (loop UGF, printed) | loop.ugf_mhz | - | 0.66 | 0.52 | 0.81 | extracted core | - |
+| loop_core_phase_margin (project, signoff/tp_core.toml) | loop_core.pm_deg | >= 55 deg | 78.6 | 82.2 | 70.9 | extracted core | met |
+| (loop_core UGF, printed) | loop_core.ugf_mhz | - | 0.69 | 0.53 | 1.02 | extracted core | - |
+| supply_current_on | supply.idd_on_ua | <= 60 uA, tt | 30.9 | - | - | extracted core | met |
+| supply_current_off | supply.idd_off_ua | <= 1 uA, fast | - | - | 0.0074 | extracted core | met |
+| supply_shift | psr.shift_c | <= 0.5 C | 0.043 | 0.023 | 0.082 | extracted core | met |
+| conversion_typical | conv4.code_err_lsb | <= 1 LSB, tt | 0.13 (code 368) | - | - | extracted core | met |
+| conversion_corners | conv4.code_err_lsb | <= 1 LSB | 0.13 | 0.50 | 0.16 | extracted core | met |
+| logic_bench | logic.failures | 0 | 0 of 141 cases | - | - | RTL | met |
+| restart_time (project) | restart.t_restart_us | <= 20 us | 7.18 | 13.15 | 2.10 | extracted core | met |
+| ramp_start_time (project, 1 us ramp) | ramp.t_ramp_us | <= 20 us | 6.58 | 16.44 | 1.99 | extracted core | met |
+| slow_ramp_start_time (project, 1 ms ramp) | ramp_slow.t_ramp_us | <= 20 us | 6.04 | 15.83 | SLOW_RAMP_FAST | extracted core | met |
+| vdd_first_enable (project) | ramp.en_vddfirst_v | <= 0.5 V | 0.14 | 0.16 | 0.45 | extracted core | met |
+| vdd_first_current (project) | ramp.idd_vddfirst_ua | <= 1 uA | 0.0002 | 0.0008 | 0.0076 | extracted core | met |
+| switch_break_before_make (project) | switches.gap_ns | >= 0 ns | 0.07 | 0.11 | 0.043 | extracted core | met |
+| trimmed_error | model.trim_err_c | <= 2 C | - | - | - | - | pending: the model is not built |
+| model_vs_transistors | model.model_err_pct | <= 0.3 % | - | - | - | - | pending: the model is not built |
+| flow_setup_slack, flow_hold_slack, flow_violations | flow.* | >= 0 ns, >= 0 ns, 0 | - | - | - | - | pending: the flow is not built |
+| resolution (stretch, estimate) | noise.res_c | <= 0.1 C | 0.121 | 0.108 | 0.166 | extracted core | missed |
+| startup_time_stretch (stretch) | startup.t_start_us | <= 5 us | 5.36 | 13.22 | 2.09 | extracted core | missed at tt and slow |
+| untrimmed_spread (stretch, reported) | model.untrim_err_c | none | - | - | - | - | the model is not built |
 
-The 1 ms supply ramp at fast (19 minutes) runs outside CI by `make slow-ramp-fast`, and the
-crossing corners by `make crossings`; both are recorded in docs/crossings.md. Design targets
-tighter than the rows, such as sigma(I0)/I0 of 1.3 % at tt against 2 %, are in
-docs/targets.md, and the review record is doc/design_review.rst.
+The same run: I0 0.999 / 0.528 / 2.260 uA and the period 2.874 / 6.816 / 0.936 us at tt /
+slow / fast (startup bench). The period is about 4 to 6 % longer than on the schematic core,
+because the drawn core's PTAT units are 1 um halves and the other blocks' copies are still
+2 um units (docs/layout.md). signoff/tp_core.toml gives tp_core's own figures: DRC and LVS
+pass, its area is 11,658 um2 and its wiring capacitance 464.9 fF, and loop_core (the core
+alone with the rest of the sensor's load lumped on pg and pc) gives a phase margin of at least
+70.9 deg over the three corners. The planted faults are caught: core_enable_swapped (EN and ENB
+swapped on the core) turns startup_time from met to missed, and q2_unit_on_na (one Q2 unit
+strapped to node A in the layout script) fails tp_core's LVS. The fault no_startup
+(tp_startup removed) is a listed miss: tp_opamp's start-up clamp starts the core without the
+injector.
+
+The 1 ms supply ramp at fast runs outside CI by `make slow-ramp-fast`, and the crossing corners
+by `make crossings` (docs/crossings.md, on the schematic core). Design targets tighter than the
+rows, such as sigma(I0)/I0 of 1.29 % at tt against 2 %, are in docs/targets.md, and the review
+record is doc/design_review.rst.
 
 ## Tools this project needs
 

@@ -17,7 +17,7 @@ EXTBlock and nSD, which `layout/fix_res.py` adds to the GDS.
 ![tp_core](tp_core_layout.png)
 
 The picture is made by `make layout-png` (tools/layout_png.py) from the GDS of commit
-`LAYOUT_COMMIT`.
+`243609e`.
 
 ## Floorplan
 
@@ -32,7 +32,9 @@ og on Metal2 at the opamp's top edge.
 
 ## Matching
 
-- npn13G2: four rows of ten units, holding Q1:Q2 = 4:6, 6:4, 6:4, 4:6, each row mirrored about
+- npn13G2: Q1 and Q2 are 20 instances each (Nx 1 and Nx 4), because the kit draws its Is
+  mismatch per instance, so a single row of one Q1 among four Q2 does not apply. Four rows of
+  ten units, holding Q1:Q2 = 4:6, 6:4, 6:4, 4:6, each row mirrored about
   one vertical axis and every row centred on it, so both centroids lie at the array's centre
   (57.0, 17.2 um in the cell). A dummy Nx 1 unit with every terminal on VSS closes each row.
   Neighbouring units share their substrate ring, which is contacted on both sides of every
@@ -46,22 +48,26 @@ og on Metal2 at the opamp's top edge.
 - R1: one straight rhigh body, 2 um x 112 um, along the top of the array.
 
 The 1 um halves are not the 2 um units of the other blocks' PTAT copies, which are still
-schematic. With the drawn core the period at tt is 2.874 us against 2.767 us on the
-schematic (startup bench, `signoff sim` at tt), while I0 stays at 0.999 uA, and the noise
-bench at tt finds tp_mirror's source current at 0.960 uA against 0.999 uA on the schematic:
-the other blocks' copies carry about 4 % less than I0. The two-point trim takes out a fixed
+schematic. In the CI run of commit 243609e the period at tt is 2.874 us with the drawn core,
+against 2.767 us with the schematic core in the CI run of commit a28b88c, while I0 stays at
+0.999 uA. The noise bench of the same run finds tp_mirror's source current at 0.960 uA with I0
+at 0.999 uA at tt, and 0.498 uA with I0 at 0.528 uA at slow; on the schematic core the two are
+equal (0.9986 uA at tt, `signoff sim --schematic` of the noise bench on the same sources). The
+other blocks' copies thus carry 4 to 6 % less than I0. The two-point trim takes out a fixed
 ratio; how far the ratio moves over temperature is for the model bench to show, and the other
 blocks' PTAT copies should be drawn as the same 1 um fingers when they are laid out.
 
 ## Figures
 
-From `signoff run signoff/tp_core.toml` and `make rule-margins` on commit `LAYOUT_COMMIT`:
+From `signoff run signoff/tp_core.toml` and `make rule-margins` in the clean-clone CI run of
+commit 243609e; the per-net sums are taken from the extraction that the benches simulate
+(build/layout/tp_core_pex.spice of the same run):
 
 | Figure | Value |
 |---|---|
 | Area (signoff, tp_core.area_um2) | 11,658 um2 (118.5 x 98.6 um) |
-| Wiring capacitance (signoff, tp_core.wiring_fF) | 465.5 fF |
-| of which node B (nb) | 46.0 fF |
+| Wiring capacitance (signoff, tp_core.wiring_fF) | 464.9 fF |
+| of which on node B (nb), R1's body share included | 61.8 fF |
 | node A (na), with 23 fF from na to nq along the array's buses | 116.1 fF |
 | pg / pc / og | 49.6 / 24.2 / 27.2 fF |
 | LU.b: largest distance from N+ active outside NWell to a substrate tie | 9.12 um (20 um allowed) |
