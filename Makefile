@@ -102,7 +102,7 @@ CROSS_CORNERS := slow,fast_low,ss_bcs,ff_wcs
 crossings: netlists layout cosim
 	signoff sim -j $(NPROC) crossings/crossings.toml $(CROSS_BENCHES) --corner $(CROSS_CORNERS) --samples 0 --out build/crossings
 
-# The 1 ms supply ramp at the fast corner, outside CI: over 15 minutes of oscillation.
+# The 1 ms supply ramp at the fast corner, outside CI: 13 to 19 minutes of oscillation.
 slow-ramp-fast: netlists layout cosim
 	signoff sim signoff/tareperiod.toml ramp_slow --corner fast --samples 0 --out build/slow_ramp_fast
 

@@ -204,10 +204,11 @@ These were shown by simulation of the first cut unless marked read.
      - A
      - restart at fast took about 30 minutes and ended CI with SIGNOFF FAIL.
      - Supply ramps moved to the ramp and ramp_slow benches. The 1 ms ramp at fast still takes
-       over 15 minutes, so it runs outside CI (make slow-ramp-fast) and is listed as such.
+       13 to 19 minutes, so it runs outside CI (make slow-ramp-fast) and is listed as such.
      - CI time and the longest run in the README; docs/crossings.md for the fast ramp
      - met in CI: 30 min 35 s, longest run 8 min 5 s (ramp_slow at tt); the fast 1 ms ramp
-       is listed in signoff/pending
+       is listed in signoff/pending; with tp_core extracted it gave 2.25 us in 12 min 55 s
+       (make slow-ramp-fast on the sources of commit 16c58b1)
    * - DR-18
      - B
      - The posts' I0 band followed the corner's name, and I0 came from a replica resistor

@@ -36,7 +36,8 @@ extraction; the other blocks are still schematic. What is not built or not met i
 From `.ci/run` (which calls `make test`, and so `signoff run` on `signoff/tp_core.toml` and on
 `signoff/tareperiod.toml`) on a clean clone of commit 243609e with an empty HOME, 2026-12-25,
 on 8 cores. tp_core ended SIGNOFF PASS and tareperiod SIGNOFF OPEN: only rows and faults on
-the pending list failed. CI took 30 min 54 s; tareperiod's spec check took 27 min 24 s. Corners:
+the pending list failed. CI took 30 min 54 s; tareperiod's spec check took 27 min 24 s and its longest ngspice run,
+ramp_slow at tt, 8 min 0 s. Corners:
 tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, wcs), fast (ff, 3.6 V, 125 C, bcs). Mismatch rows use
 fixed seeds and give the worst sample. Rows marked stretch gate nothing; rows marked project
 are the project's own.
@@ -67,7 +68,7 @@ drawn. **RTL**: the conversion control alone.
 | logic_bench | logic.failures | 0 | 0 of 141 cases | - | - | RTL | met |
 | restart_time (project) | restart.t_restart_us | <= 20 us | 7.18 | 13.15 | 2.10 | extracted core | met |
 | ramp_start_time (project, 1 us ramp) | ramp.t_ramp_us | <= 20 us | 6.58 | 16.44 | 1.99 | extracted core | met |
-| slow_ramp_start_time (project, 1 ms ramp) | ramp_slow.t_ramp_us | <= 20 us | 6.04 | 15.83 | SLOW_RAMP_FAST | extracted core | met |
+| slow_ramp_start_time (project, 1 ms ramp) | ramp_slow.t_ramp_us | <= 20 us | 6.04 | 15.83 | 2.25 (make slow-ramp-fast) | extracted core | met |
 | vdd_first_enable (project) | ramp.en_vddfirst_v | <= 0.5 V | 0.14 | 0.16 | 0.45 | extracted core | met |
 | vdd_first_current (project) | ramp.idd_vddfirst_ua | <= 1 uA | 0.0002 | 0.0008 | 0.0076 | extracted core | met |
 | switch_break_before_make (project) | switches.gap_ns | >= 0 ns | 0.07 | 0.11 | 0.043 | extracted core | met |
