@@ -13,7 +13,7 @@ KLAYOUT_PY  ?= $(or $(PYTHON_EXE),python3)
 MAGIC       := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT      := $(wildcard layout/*.tcl layout/*.py)
 
-.PHONY: all schematics netlists layout layout-png rule-margins cosim logic kat run test signoff pending crossings slow-ramp-fast clean
+.PHONY: all schematics netlists layout layout-png rule-margins cosim logic kat run test signoff pending crossings slow-ramp-fast model-curve model-spread clean
 
 all: netlists layout cosim
 
@@ -105,6 +105,16 @@ crossings: netlists layout cosim
 # The 1 ms supply ramp at the fast corner, outside CI: 13 to 19 minutes of oscillation.
 slow-ramp-fast: netlists layout cosim
 	signoff sim signoff/tareperiod.toml ramp_slow --corner fast --samples 0 --out build/slow_ramp_fast
+
+# Long records on the model, outside CI: the transfer curve from -40 to 125 C at each corner,
+# and the model bench over mismatch samples at tt.
+model-curve: netlists layout
+	signoff sim -j 3 signoff/tareperiod.toml model --corner tt,slow,fast --samples 0 --out build/model_curve
+	$(PYTHON) tools/model_records.py curve build/model_curve/spec/model --out build/model_curve/records
+
+model-spread: netlists layout
+	signoff sim -j $(NPROC) signoff/tareperiod.toml model --corner tt --samples 10 --out build/model_spread
+	$(PYTHON) tools/model_records.py spread build/model_spread/spec/model
 
 clean:
 	rm -rf build

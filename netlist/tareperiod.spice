@@ -12,8 +12,13 @@ Xsu   VDD VSS EN ENB pg pc tp_startup
 Xmir  VDD VSS EN ENB pg pc up upb vc tp_mirror
 Xth   VDD VSS EN ENB pg pc vh vl tp_thresh
 Xcmp  VDD VSS EN ENB pg pc vc vh vl up upb tp_comp
+Xw    VSS pg pc vc vh vl EN ENB tp_wires
+.ends tareperiod
+
 * Schematic wire loads on the long nets, as the kit's cparasitic (about 0.1 fF/um of Metal2
-* over the planned routes). They go when the block is drawn and its extraction replaces them.
+* over the planned routes). Each goes when its block is drawn and its extraction replaces it.
+* The model bench's block decks load their nets with the same subcircuit.
+.subckt tp_wires VSS pg pc vc vh vl EN ENB
 Xw_pg  pg  VSS cparasitic c=40f
 Xw_pc  pc  VSS cparasitic c=40f
 Xw_vc  vc  VSS cparasitic c=15f
@@ -21,4 +26,4 @@ Xw_vh  vh  VSS cparasitic c=20f
 Xw_vl  vl  VSS cparasitic c=20f
 Xw_en  EN  VSS cparasitic c=30f
 Xw_enb ENB VSS cparasitic c=30f
-.ends tareperiod
+.ends tp_wires

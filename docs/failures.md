@@ -216,3 +216,30 @@ the block benches named in each entry or from the sign-off run that the README n
     copies are 2 um units on the schematic, so the copies carry about 4 % less than I0 (0.960
     uA in the noise bench). Kept: every row holds, and a fixed ratio is trimmed out; the other
     blocks' copies are to be drawn as the same halves.
+
+## The model and its bench
+
+48. **The block sweeps' period came out 0.72 % short at tt** (2.853 against 2.874 us). Cause:
+    the block decks left out the schematic wire loads that tareperiod's netlist puts on vc (15
+    fF) and on the thresholds. Fix: the wire loads became their own subcircuit, tp_wires,
+    which tareperiod and every block deck of the model bench instantiate alike.
+49. **The source and sink ratios, fitted linear in temperature, left 0.25 %** at -40 and 125 C,
+    and the model's period read 0.23 % short at -40 C. Cause: the copies' ratio to I0 (0.945
+    at -40 C, 0.975 at 125 C, the drawn core's halves against the copies' units) bends with the
+    gate overdrive. Fix: a quadratic in temperature (0.024 % left), and the edge charges
+    quadratic too.
+50. **The model's start-up, core time plus Ceff VH / (Isrc + Iboost), gave a negative core
+    time.** The core overshoots to more than twice I0 as the injector lets go, and the boost
+    into vc with it, so vc reaches VH before I0 has settled: at -40 C the first trip comes at
+    1.32 us and I0 reaches 90 % at 1.54 us. Fix: the first charge is a term of its own, the
+    time of the first trip and vc's level there, each a quadratic in temperature.
+51. **The first charge measured into a held vc came out 0.35 us early**, and with the steering
+    held on the comparator never tripped. Causes: vc held at mid-swing drew clamp current until
+    EN rose, and a source steered on from power-up charges vc before the comparator wakes,
+    where the sensor's own source stays on its dump until the comparator's first high. Fix:
+    model_dc also runs the whole sensor until 5.5 us after enable, for its first trip only; the
+    period's terms stay the block sweeps'.
+52. **The model's start-up read 15 % long at 125 C.** Cause: at 125 C vh is still rising at
+    the first trip, which comes at 0.81 V against a settled 1.08 V, so the first low phase is
+    a third of the others. Fix: the first trip's shortfall below VH is a model term; the first
+    low phase is shorter by Ceff_f times it over Isnk.

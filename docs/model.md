@@ -1,0 +1,82 @@
+# The real-number model
+
+`model/tareperiod_model.sv` is the sensor as SystemVerilog reals: enable in, the oscillator out,
+supply and temperature as real inputs, I0 and the supply current as real outputs. Its
+parameters are fitted at each corner by the model bench (`tools/model_bench.py`) to block
+sweeps of the transistor-level cells, and the model is then compared with the whole sensor in
+ngspice. It is never fitted to the whole sensor's period.
+
+## Equations
+
+With theta in kelvin, d = theta - 27 C and UT = k theta / q:
+
+    R     = R0 (1 + TC1 d + TC2 d^2)                          the core's rhigh
+    I0    = (UT ln 20 + VOS) / R                              PTAT core
+    Isrc  = I0 (KSRC0 + KSRC1 d + KSRC2 d^2)                  source copy
+    Isnk  = I0 (KSNK0 + KSNK1 d + KSNK2 d^2)                  sink copy
+    IS    = IS0 (theta/THN)^(XIS/NF) exp(-EA (1 - theta/THN) / (NF UT))
+    Vsw   = NF UT ln(I0 / IS)                                 Vbe law at PTAT bias
+    E_r   = (Isrc + Isnk) td_r + Q_r                          charge past the upper trip
+    E_f   = (Isrc + Isnk) td_f + Q_f                          charge past the lower trip
+    t_hi  = (Ceff_r Vsw + E_f) / Isrc                         charging
+    t_lo  = (Ceff_f Vsw + E_r) / Isnk                         discharging
+    T     = t_hi + t_lo
+          = Ceff Vsw (1/Isrc + 1/Isnk)                        main term
+          + (Isrc + Isnk) (td_r/Isnk + td_f/Isrc)             comparator delay to reversal
+          + Q_r/Isnk + Q_f/Isrc                               steering edge charge
+
+Ceff_r and Ceff_f are linear in d; td_r, td_f, Q_r and Q_f quadratic. Vsw is the difference of
+the comparator's two trip points with tp_thresh attached, so the comparator's offsets sit in
+it; td runs from vc crossing a trip point to the reversal of the current in vc, so overdrive
+sits in it. E is the charge that the old phase still delivers after the trip, which the new
+phase must take back: the period equation needs only E, and the split into td and Q is for the
+shares printed.
+
+Start-up: the comparator wakes high at enable; the first trip comes t_first after it (vc from
+0 V with the source and the first-charge boost, while the core and vh start), at a level DVF
+below VH, so the first low phase is shorter by Ceff_f DVF / Isnk; then t_lo, t_hi as above.
+I0 steps to its value at t_core, the time the core's current reaches 90 %. The supply current
+while running is IDDK I0 + IDD0 + QDD / T, QDD being the VDD charge of the two edges.
+
+NF is read from the kit's npn13G2 model card; every other parameter is fitted.
+
+## The model bench
+
+One command bench, `model` in signoff/tareperiod.toml, at each corner. It lists every analog
+cell, so the extracted tp_core is simulated where the other cells are schematic, and runs at
+-40, -12.5, 15, 42.5, 70, 97.5 and 125 C:
+
+| Deck | What it holds | What it gives |
+|---|---|---|
+| benches/model_dc.sp | the sensor's cells with vc held by a source and the steering held | I0 and its 90 % time, the source and the sink at three levels of vc (a quadratic gives each one's mean over the swing), the boost, the supply current in each phase and powered down, vh and vl |
+| benches/model_first.sp | the whole sensor from an unpowered state | the time of the first trip and vc's level there (only that edge is taken) |
+| benches/model_ramps.sp | the cells with vc driven by a source, the comparator steering the mirror, no timing capacitor | the trip points (vc at sr/20 through each), then at the real ramp sr: Ceff of each phase from the charge between the trip points less the source's or the sink's mean current, and E, td and the edge's VDD charge at each edge |
+
+The fit is least squares on the seven temperatures: I0's law is linear in R0, R0 TC1, R0 TC2
+and VOS; the Vsw law in ln IS0, XIS and EA; the rest are polynomials in d. The bench prints each
+law's largest residual (fit_resid_*_pct). The parameters go to model.params in the run's
+folder; Icarus runs the model (`model/tareperiod_model_tb.sv`) from 0 to 125 C in 1 C steps
+for the trim, and at -40, 27 and 125 C with waveforms for the start-up.
+
+The whole sensor then runs at -40, 27 and 125 C (benches/model_whole.sp: as the startup
+bench, from an unpowered state, en_lv at 5 us). The start-up time of both, model and
+transistors, is measured by the same code (tools/period.py, as the startup bench: the later of
+I0 at 90 % and the end of the first period within 1 % of the steady one), the period as the
+mean of the last four, and the supply current over those periods. The bench prints:
+
+- model_err_pct: the largest |model period / transistor period - 1| of the three, the row
+  model_vs_transistors;
+- model_start_err_pct and model_idd_err_pct: the same for start-up time and supply current,
+  the project's rows model_startup (10 %) and model_supply (5 %);
+- trim_err_c, untrim_err_c: the model's codes (64 periods, 32 MHz, rounded) read through the
+  fixed third-order curve of tools/curve.py, trimmed at 27 and 110 C, and untrimmed against
+  the nominal period at 27 C of tools/readout.py; the rows trimmed_error and untrimmed_spread;
+- share_{main,delay,charge}_{cold,room,hot}_pct: each term's share of the period.
+
+## The fixed third-order curve
+
+tools/curve.py holds the derivation: the period equation with rhigh's tc1 and tc2 and the
+npn13G2 VBIC law (IS, NF, XIS, EA of the kit's model card) at a PTAT bias of 1 uA at 27 C,
+x = ln(T / T27), and theta as a cubic in x fitted over -40 to 125 C (it leaves 0.006 C). A
+part reads u = (ln code - A) / B; the trim at 27 and 110 C sets A and B from two 64-period
+codes.
