@@ -13,7 +13,7 @@ KLAYOUT_PY  ?= $(or $(PYTHON_EXE),python3)
 MAGIC       := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT      := $(wildcard layout/*.tcl layout/*.py)
 
-.PHONY: all schematics netlists layout layout-png rule-margins cosim logic kat run test signoff pending crossings slow-ramp-fast model-curve model-spread clean
+.PHONY: all schematics netlists layout layout-png rule-margins cosim logic flow gates datasheet kat run test signoff pending crossings slow-ramp-fast model-curve model-spread clean
 
 all: netlists layout cosim
 
@@ -73,6 +73,13 @@ build/tb/tp_ctrl_tb.vvp: rtl/tp_ctrl.sv tb/tp_ctrl_tb.sv
 logic: build/tb/tp_ctrl_tb.vvp
 	vvp -n $<
 
+# tp_ctrl through the stock flow, its slack and routing DRC, and the bench on its netlist.
+flow:
+	$(PYTHON) tools/flow_bench.py
+
+gates:
+	bash tools/gate_bench.sh
+
 kat:
 	$(PYTHON) -m pytest -q tests
 
@@ -115,6 +122,15 @@ model-curve: netlists layout
 model-spread: netlists layout
 	signoff sim -j $(NPROC) signoff/tareperiod.toml model --corner tt --samples 10 --out build/model_spread
 	$(PYTHON) tools/model_records.py spread build/model_spread/spec/model
+
+# The datasheet's plots from a model-curve run and a conv4 run; each names its run.
+CURVES ?= build/model_curve/records
+CONV4  ?= build/run/spec/conv4/tt
+
+datasheet:
+	@test -n "$(RUN_CURVES)" -a -n "$(RUN_CONV4)" || { echo "datasheet: name the runs, RUN_CURVES=... RUN_CONV4=..."; exit 1; }
+	$(PYTHON) tools/datasheet_plots.py --curves $(CURVES) --conv4 $(CONV4) \
+	  --run-curves "$(RUN_CURVES)" --run-conv4 "$(RUN_CONV4)" --out docs
 
 clean:
 	rm -rf build

@@ -41,9 +41,12 @@ set tstop = $&tstop
 tran 1n $tstop 0 2n uic
 let osc = v(osc_lv)
 let cnt = v(cnt)
+let en = v(en_lv)
+let dn = v(done)
+let bsy = v(busy)
 set wr_singlescale
 set wr_vecnames
-wrdata conv4.txt osc cnt
+wrdata conv4.txt osc cnt en dn bsy
 * the code bits at the end, and whether done ever pulsed
 let n = length(time) - 1
 set n = $&n

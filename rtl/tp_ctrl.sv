@@ -4,8 +4,8 @@
 
 module tp_ctrl #(
     parameter int unsigned SETTLE_CLKS = 640,  // 20 us: start-up budget 16 us at slow
-    parameter int unsigned MIN_PERIOD  = 13,   // half the fastest period (0.85 us = 27 clocks)
-    parameter int unsigned MAX_PERIOD  = 420,  // twice the slowest period (6.2 us = 198 clocks)
+    parameter int unsigned MIN_PERIOD  = 13,   // under half the fastest period (0.94 us = 30 clocks)
+    parameter int unsigned MAX_PERIOD  = 420,  // near twice the slowest period (6.8 us = 218 clocks)
     parameter int unsigned OFF_CLKS    = 32    // least en_lv low time, 1 us
 ) (
     input  wire logic        clk,     // 32 MHz

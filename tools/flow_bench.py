@@ -124,10 +124,25 @@ def run_flow() -> None:
             rc, RUN_LOG.relative_to(ROOT), "\n".join(tail)))
 
 
+def gate_level(netlist: Path) -> tuple[int, int, list[str]]:
+    """tp_ctrl's logic bench on the routed netlist with the kit's cell models."""
+    run = subprocess.run(["bash", str(ROOT / "tools" / "gate_bench.sh"), str(netlist)], cwd=ROOT,
+                         capture_output=True, text=True)
+    if run.returncode != 0:
+        raise FlowError(f"tools/gate_bench.sh exited with {run.returncode}: {run.stderr.strip()[-600:]}")
+    cases = re.findall(r"^gate_cases = (\d+)$", run.stdout, re.MULTILINE)
+    failures = re.findall(r"^gate_failures = (\d+)$", run.stdout, re.MULTILINE)
+    if len(cases) != 1 or len(failures) != 1 or int(cases[0]) < 1:
+        raise FlowError("tools/gate_bench.sh: no case count or no failure count")
+    missed = [ln for ln in run.stdout.splitlines() if ln.startswith("FAIL")]
+    return int(cases[0]), int(failures[0]), missed
+
+
 def main() -> int:
     try:
         run_flow()
         fig, corners, netlist = collect(WORK)
+        gate_cases, gate_failures, missed = gate_level(netlist)
     except FlowError as e:
         print(f"flow bench: {e}", file=sys.stderr)
         return 1
@@ -138,7 +153,11 @@ def main() -> int:
     print(f"violations = {fig['violations']}")
     print(f"cells = {int(fig['cells'])}")
     print(f"core_area_um2 = {fig['core_area_um2']:.1f}")
-    print(f"# gate-level netlist: {netlist.relative_to(ROOT)}")
+    print(f"# gate-level netlist: {netlist.relative_to(ROOT)}; logic bench on it, zero delay")
+    for line in missed:
+        print(f"# gate level: {line}")
+    print(f"gate_cases = {gate_cases}")
+    print(f"gate_failures = {gate_failures}")
     return 0
 
 
