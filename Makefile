@@ -123,14 +123,20 @@ model-spread: netlists layout
 	signoff sim -j $(NPROC) signoff/tareperiod.toml model --corner tt --samples 10 --out build/model_spread
 	$(PYTHON) tools/model_records.py spread build/model_spread/spec/model
 
-# The datasheet's plots from a model-curve run and a conv4 run; each names its run.
-CURVES ?= build/model_curve/records
-CONV4  ?= build/run/spec/conv4/tt
+# The datasheet's plots from a model-curve run and a conv4 run, and its table from a signoff
+# run's values; each names its run.
+CURVES  ?= build/model_curve/records
+CONV4   ?= build/run/spec/conv4/tt
+SIGNOFF ?= build/signoff
 
 datasheet:
-	@test -n "$(RUN_CURVES)" -a -n "$(RUN_CONV4)" || { echo "datasheet: name the runs, RUN_CURVES=... RUN_CONV4=..."; exit 1; }
+	@test -n "$(RUN_CURVES)" -a -n "$(RUN_CONV4)" -a -n "$(RUN_TABLE)" || \
+	  { echo "datasheet: name the runs, RUN_CURVES=... RUN_CONV4=... RUN_TABLE=..."; exit 1; }
 	$(PYTHON) tools/datasheet_plots.py --curves $(CURVES) --conv4 $(CONV4) \
 	  --run-curves "$(RUN_CURVES)" --run-conv4 "$(RUN_CONV4)" --out docs
+	$(PYTHON) tools/datasheet_table.py --run "$(RUN_TABLE)" --into docs/datasheet.md \
+	  --pair signoff/tareperiod.toml $(SIGNOFF)/tareperiod/spec/values.csv \
+	  --pair signoff/tp_core.toml $(SIGNOFF)/tp_core/spec/values.csv
 
 clean:
 	rm -rf build

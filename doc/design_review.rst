@@ -27,7 +27,8 @@ These were found by reading and hand calculation before any circuit existed.
        switch-to-current delay lengthen the period by 1 to 2 %, against the model's 0.3 %.
      - The model takes Ceff, Vsw, td and Qedge from block benches, each term's share printed.
      - model bench, row model_vs_transistors
-     - open: model not built
+     - met: 0.073 / 0.048 / 0.115 % at tt / slow / fast; the delay is 1.2 to 3.6 % and the
+       edge charge -0.3 to -0.6 % of the period
    * - DR-2
      - A
      - Phase margin measured on tp_core alone misses the consumers' gates and the pg wiring,
@@ -107,11 +108,12 @@ These were found by reading and hand calculation before any circuit existed.
      - met
    * - DR-12
      - A
-     - A cubic from 1/theta alone leaves 2.65 C after the trim.
+     - A cubic from 1/theta alone leaves 2.65 C after the trim (tools/curve.py finds 3.4 C
+       for the kit's law).
      - The curve is derived from the period equation with rhigh's tc1 and tc2 and the npn
        Vbe law.
      - tools/curve.py known-answer tests, row trimmed_error
-     - open: curve not built
+     - met: 0.284 / 0.305 / 0.335 C at tt / slow / fast, worst at 0 C
 
 Cases of the second reading of the plan
 ---------------------------------------
@@ -146,14 +148,16 @@ Cases of the second reading of the plan
      - The model's start-up and supply current were never fitted or checked.
      - Block sweeps of the core's settling and each block's supply current, fitted in the
        model and compared with the startup and supply benches.
-     - model bench
-     - open: model not built
+     - model bench, rows model_startup and model_supply
+     - met: start-up within 2.27 / 0.46 / 3.95 %, supply current within 2.32 / 2.03 / 2.67 %
+       at tt / slow / fast
    * - S-4
      - B
      - code was undefined after reset; 0 reads hottest and would trip a shutdown.
      - code resets to 16'hFFFF and is valid from the first done.
-     - logic bench reset cases; datasheet
-     - logic met; datasheet not built
+     - logic bench reset cases, on RTL and on the routed netlist; the datasheet's port
+       contract
+     - met
 
 Findings on the first cut
 -------------------------
@@ -277,7 +281,8 @@ These were met while tp_core was drawn, extracted and put back into the benches.
        period grows by as much.
      - None yet: a fixed ratio is trimmed out; the copies are to be drawn as the same halves.
      - noise bench (i0_src_ua against i0_core_ua); model bench for the ratio over temperature
-     - open: other blocks not drawn
+     - open: other blocks not drawn. The ratio bends from 0.945 at -40 C to 0.975 at 125 C;
+       the model carries it as a quadratic and the trim leaves 0.34 C at most
    * - L-2
      - A
      - Magic's extraction carried no selft=0, named R1 by number, kept shorted dummies and left

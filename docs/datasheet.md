@@ -1,0 +1,309 @@
+# tareperiod datasheet
+
+tareperiod is a time-mode junction temperature sensor for a power-management chip in IHP
+SG13G2: an analog macro on the 3.3 V supply and its conversion control, tp_ctrl, on the kit's
+1.2 V standard cells. A PTAT current I0 = UT ln 20 / R charges and discharges a 2 pF MIM
+capacitor between VL = Vbe and VH = 2 Vbe; the period falls with temperature by about
+-0.77 %/C, and tp_ctrl counts a 32 MHz clock over 4 or 64 periods. The code is read through a
+fixed third-order curve after a two-point trim at 27 and 110 C.
+
+Every figure below names the run that made it. "Extracted" means the PTAT core tp_core was
+simulated from its drawn layout's extraction and the other analog blocks as schematics with
+estimated wire loads; "model" means the real-number model fitted at that corner; "RTL" and
+"gates" mean the conversion control's bench on the SystemVerilog and on the routed netlist.
+
+## Design
+
+```
+            VDD (3.0-3.6 V)                                           VDD_CORE (1.2 V)
+ +-------------------------------------------------------------+  +---------------------+
+ |  tp_core = tp_ptat + R + tp_opamp (drawn, extracted)        |  |  tp_ctrl            |
+ |   Q1 20 x 1 | Q2 20 x 4 + R (rhigh)  5:1 cascoded mirror    |  |   clk 32 MHz, rst_n |
+ |   opamp: na, nb -> og ---------------------> pg, pc --------+--+-> start, len64      |
+ |  tp_startup: senses zero current, pulls pg down (hysteresis)|  |   -> en_lv, code,   |
+ |  tp_mirror: PTAT source/sink steered by up, CT 2 pF -> vc   |  |      done, busy,    |
+ |  tp_thresh: one PTAT copy into 2 npn diodes -> vh, vl       |  |      err            |
+ |  tp_comp:  vc vs (vh | vl) -> up, upb                       |  |                     |
+ |  tp_lvl:   en_lv -> EN, ENB;  up -> osc_lv ------------------+--+-> osc_lv            |
+ +-------------------------------------------------------------+  +---------------------+
+```
+
+The core's opamp forces nodes A and B to one voltage; one npn13G2 unit at A against four at B
+behind R, fed 5:1 by a cascoded PMOS mirror, gives I0 = UT ln 20 / R. Each consumer takes its
+own cascoded PTAT copy from pg and pc. The source and the sink are steered between vc and
+dump nodes held near 2 Vbe; a comparator with no hysteresis of its own compares vc with vh
+while charging and with vl while discharging, through two NMOS switches with a break-before-
+make interlock. A boost of about 3 I0 speeds the first charge from 0 V. The start-up circuit
+senses zero current in the core and pulls pg down until the core runs; the opamp's clamp
+starts it too. Powered down (en_lv low), every branch is open and vc is clamped to 0 V.
+
+## Pins
+
+The analog macro (netlist/tareperiod.spice, subcircuit tareperiod):
+
+| Pin | Dir | Domain | Function |
+|---|---|---|---|
+| VDD | supply | 3.0 to 3.6 V | analog supply |
+| VSS | supply | 0 V | ground, also the substrate |
+| VDD_CORE | supply | 1.08 to 1.32 V | the level shifters' low side; may come up after VDD (EN stays low) |
+| en_lv | in | VDD_CORE | enable, from tp_ctrl; low is power-down |
+| osc_lv | out | VDD_CORE | the oscillator, high while charging; low while powered down |
+
+The parameters brk_v and brk_i of the subcircuit are the loop bench's injection sources and
+are 0 in use.
+
+The conversion control (rtl/tp_ctrl.sv, module tp_ctrl) on VDD_CORE:
+
+| Port | Dir | Function |
+|---|---|---|
+| clk | in | 32 MHz clock |
+| rst_n | in | asynchronous reset, active low; released synchronously inside |
+| start | in | level: a conversion starts on a clock where start is high and busy is low |
+| len64 | in | 1: 64 periods, 0: 4 periods; sampled with start |
+| osc_lv | in | the macro's oscillator, asynchronous to clk (two-flop synchroniser) |
+| en_lv | out | the macro's enable |
+| code[15:0] | out | clocks counted over N periods |
+| done | out | one-clock pulse at the end of every conversion, good or failed |
+| busy | out | high from the accepted start to the end of the off time after done |
+| err | out | the last conversion failed; cleared by the next start |
+
+Port contract of code:
+
+- After reset, code is 16'hFFFF (it reads coldest and is never a conversion's result) and err
+  is 0 until the first done.
+- A conversion's code is valid from its done pulse and held until the next done.
+- On any failure (no oscillator edge within the arm time-out, a period outside 13 to 420
+  clocks, half-periods unequal by more than 25 %, a period more than 25 % from the first one
+  counted), the conversion ends with err = 1 and code = 0, which reads hottest, so a shutdown
+  that ignores err still trips.
+- en_lv is held low for at least 32 clocks (1 us) after every conversion, failure and reset
+  before the next enable; start while busy is ignored; rst_n drops en_lv at once.
+- A conversion: en_lv rises, 640 clocks (20 us) of settling, ARM waits for a rising edge of
+  osc_lv (the edge detector is primed, so an osc_lv already high is no edge), COUNT counts
+  clocks over N further rising edges, then done, code latched and en_lv low.
+
+## Electrical characteristics
+
+Every row of the specification and the project's own rows, with its limit, its figure at each
+corner and, where mismatch samples were run, their spread (fixed seeds; every sample must hold
+the row's limit). Figures are the worst over the row's conditions at that corner, in the
+limit's unit. "extracted core": tp_core from its layout's extraction, the other blocks as
+schematics with estimated wire loads; "model": the real-number model fitted at that corner to
+block sweeps of the same netlists; "RTL" and "gates": tp_ctrl's bench on the SystemVerilog and
+on the routed netlist (zero delay); "routed layout": the flow's timing and routing DRC, one
+figure, the worst of its slow and fast corners, shown under tt. Corners: tt (3.3 V, 27 C), slow
+(ss, 3.0 V, -40 C, wcs), fast (ff, 3.6 V, 125 C, bcs). Stretch rows gate nothing.
+
+<!-- generated by tools/datasheet_table.py (make datasheet); edit the generator, not the table -->
+<!-- end of the generated table -->
+
+Other figures of the same run: I0 0.999 / 0.528 / 2.260 uA and the period 2.874 / 6.816 /
+0.936 us at tt / slow / fast (startup bench); the loop's unity-gain frequency 0.66 / 0.52 /
+0.81 MHz. slow_ramp_start_time at fast (a 1 ms supply ramp) runs outside CI, `make
+slow-ramp-fast`: 2.25 us on the sources of commit 16c58b1 (docs/crossings.md).
+
+## Transfer curve and trim
+
+![transfer curve](datasheet_transfer.png)
+
+The code at 64 periods is N T fclk, rounded: with the model of each corner (make model-curve
+on a clean clone of commit 4f774df, tp_core extracted):
+
+| Corner | -40 C | 27 C | 125 C |
+|---|---|---|---|
+| tt | 10136 | 5888 | 2815 |
+| slow | 13953 | 8100 | 3871 |
+| fast | 6860 | 3996 | 1920 |
+
+A 4-period code is a sixteenth of the 64-period code; one LSB at 4 periods is 0.35 C at tt,
+27 C (0.023 C at 64 periods).
+
+**Trim.** With the part at a known junction temperature, take one 64-period code at 27 C
+(code27) and one at 110 C (code110). Store
+
+    A = ln code27
+    B = (ln code110 - ln code27) / x110,   x110 = -0.62494
+
+x110 is the fixed curve's ln(T(110 C) / T(27 C)) for the nominal law, a constant of the curve.
+The points may be taken in either order; two equal codes, or code110 above code27, are a
+failed trim.
+
+**Reading.** From a 64-period code (a 4-period code: use 16 code):
+
+    u     = (ln code - A) / B
+    theta = c0 + c1 u + c2 u^2 + c3 u^3
+    c0 = 26.9985074, c1 = -130.03444, c2 = 6.49718961, c3 = 3.27349808   (theta in C)
+
+`python3 tools/curve.py coeffs` prints the coefficients; `tools/curve.py` holds the trim and
+the reading as the functions trim() and reading(). Untrimmed (A = ln of the nominal code at
+27 C, B = 1), a part reads the nominal curve; `make run` prints that reading and says it is
+untrimmed.
+
+![error after trim](datasheet_trim_error.png)
+
+Error after the trim, the model of each corner from -40 to 125 C in 1 C steps (the same run):
+
+| Corner | Worst over 0 to 125 C | Where | Limit | Untrimmed, worst over 0 to 125 C |
+|---|---|---|---|---|
+| tt | 0.284 C | 0 C | 2 C | 0.43 C |
+| slow | 0.305 C | 0 C | 2 C | 42.6 C |
+| fast | 0.335 C | 0 C | 2 C | 52.0 C |
+
+Below 27 C the error grows outward from the trimmed range, to about -1 C at -40 C. The
+untrimmed column reads each corner against the nominal (tt) period at 27 C: the process spread
+of R and Vbe alone puts an untrimmed part 40 to 50 C off, so every part is trimmed.
+
+## Conversion timing
+
+A conversion runs: start taken (busy rises) -> en_lv high -> SETTLE, 640 clocks (20 us), in
+which the macro starts (start-up within 20 us is a row of the table) -> ARM, until the first
+rising edge of osc_lv after the two-flop synchroniser, at most one period (a time-out of 420
+clocks ends it with err) -> COUNT, N further rising edges, every period checked -> done for one
+clock, code latched, en_lv low -> OFF, en_lv held low for 32 clocks (1 us) -> busy falls.
+osc_lv reaches the counter 2 to 3 clocks late at both ends of the count, so the delay cancels.
+
+![one conversion](datasheet_timing.png)
+
+Time from the accepted start to done, and the count, for the transistor periods of the model
+bench at each corner (make model-curve on a clean clone of commit 4f774df, tp_core extracted).
+Settle is fixed; arm is up to one period (the larger figure takes the whole period); the
+count is N T; add 1 us of off time before the next enable.
+
+| Corner, temperature | Period | 4 periods: count, us | 4 periods: start to done, us | 64 periods: count, us | 64 periods: start to done, us |
+|---|---|---|---|---|---|
+| tt, -40 C | 4.951 us | 19.8 | 40 to 45 | 316.8 | 337 to 342 |
+| tt, 27 C | 2.874 us | 11.5 | 32 to 35 | 183.9 | 204 to 207 |
+| tt, 125 C | 1.374 us | 5.5 | 26 to 27 | 87.9 | 108 to 109 |
+| slow, -40 C | 6.816 us | 27.3 | 47 to 54 | 436.2 | 456 to 463 |
+| slow, 27 C | 3.955 us | 15.8 | 36 to 40 | 253.1 | 273 to 277 |
+| slow, 125 C | 1.890 us | 7.6 | 28 to 30 | 120.9 | 141 to 143 |
+| fast, -40 C | 3.349 us | 13.4 | 33 to 37 | 214.4 | 234 to 238 |
+| fast, 27 C | 1.950 us | 7.8 | 28 to 30 | 124.8 | 145 to 147 |
+| fast, 125 C | 0.936 us | 3.7 | 24 to 25 | 59.9 | 80 to 81 |
+
+The longest conversion is 64 periods at slow and -40 C, 463 us; the 16-bit code then reads
+13953, well inside its range. Powered down between conversions, the macro draws only leakage
+(the power-down row of the table); a duty cycle of one 4-period conversion a millisecond at
+tt and 27 C draws about 31 uA x 35 / 1000 = 1.1 uA on average.
+
+## The fixed third-order curve
+
+The curve is fixed: the same four coefficients for every part, derived from the period
+equation and the kit's model cards alone, never fitted to a simulation or to a part. The
+derivation lives in `tools/curve.py`, whose opening comment reads:
+
+> The core charges and discharges CT between VL = Vbe and VH = 2 Vbe with I0 = UT ln 20 / R, so
+>
+>     T = 2 CT Vbe R / (UT ln 20),   UT = k theta / q   (theta in K).
+>
+> R is rhigh, R = R27 r, r = 1 + tc1 d + tc2 d^2, d = theta - 27 C. Vbe is the npn13G2's at
+> the PTAT bias I = I27 (theta / theta27) / r, by the VBIC law
+>
+>     Vbe = NF UT ln(I / IS(theta)),  IS(theta) = IS (theta/THN)^(XIS/NF) exp(-EA (1 - theta/THN) / (NF UT)),
+>
+> which, with THN = theta27, is
+>
+>     Vbe = NF UT [ln(I27 / IS) + (1 - XIS/NF) ln(theta/THN) - ln r] + EA (1 - theta/THN).
+>
+> CT and R27 are constants, so ln T = ln Vbe + ln r - ln theta + const, and term by term
+>
+>     d ln T / d theta = (dVbe/d theta) / Vbe  +  (tc1 + 2 tc2 d) / r  -  1 / theta
+>     dVbe/d theta at 27 C = (Vbe27 - EA) / theta27 + (NF - XIS) k/q - NF UT27 tc1.
+>
+> At 27 C, with Vbe27 = 0.6621 V at 1 uA and dVbe/d theta = -1.362 mV/K, the three terms are
+> -0.206 %/C (Vbe), -0.230 %/C (rhigh tc1), -0.333 %/C (1/theta) = -0.769 %/C.
+> None of them is constant: Vbe's slope over Vbe grows as Vbe falls, tc2 and the log of r bend
+> the rhigh term, and 1/theta falls by two fifths from -40 to 125 C. So the curve is read in
+> x = ln(T / T27): theta = c0 + c1 x + c2 x^2 + c3 x^3, least squares over -40..125 C in 1 C
+> steps, from the constants below alone. The cubic leaves 0.006 C.
+
+The constants are the kit's: rhigh tc1 = -2300e-6 /K and tc2 = 2.1e-6 /K^2; npn13G2 (VBIC,
+Nx 1, tnom 27 C) IS = 1.2e-17 A, NF = 1.018, XIS = 2.30, EA = 1.056 eV; I27 = 1 uA.
+
+Why the trim is two points and the curve is fixed: a part differs from the nominal law in
+scale (its R and CT, an offset of ln code) and in its Vbe (its IS, and its R through the bias,
+shift Vbe by a PTAT part, which to first order adds an offset and a gain to ln code). The two
+codes take out that offset and gain; what stays is the second order of the Vbe shift, the
+cubic's residual and the count's quantisation. On the period law alone, R off by 25 % and
+Vbe27 by 20 mV either way leave at most 0.23 C over 0 to 125 C at 64 periods (tools/curve.py's
+known-answer tests). A cubic in 1/theta alone, with Vbe and R taken flat, reads the law 3.4 C
+off over 0 to 125 C even after the trim: the Vbe and rhigh terms must be in the curve.
+
+On the circuit, the comparator's delay (1.2 to 3.6 % of the period) and the steering edges'
+charge (-0.3 to -0.6 %) are the terms that the period law leaves out; the model carries them,
+and the trimmed error above is the model's, with them.
+
+## Layout
+
+![tp_core layout](tp_core_layout.png)
+
+tp_core, the PTAT generator with its opamp, its 5:1 mirror and R, is drawn in Magic
+(layout/tp_core.tcl), passes signoff's DRC (the kit's KLayout deck) and LVS, and every bench
+simulates its extraction. From the clean-clone CI run of commit 243609e (the layout has not
+changed since):
+
+| Figure | Value |
+|---|---|
+| tp_core area | 11,658 um2 (118.5 x 98.6 um) |
+| tp_core wiring capacitance (Magic, summed per net) | 464.9 fF; node B 61.8 fF, node A 116.1 fF |
+| LU.b, largest distance to a substrate tie | 9.12 um (20 um allowed) |
+| Wide-line spacing, least margin | 0.040 um (Metal1) |
+
+Matching: Q1 and Q2 are 20 units each in four rows of ten, 4:6, 6:4, 6:4, 4:6, each row
+mirrored about one axis, so both centroids lie at the array's centre, with a dummy at each end
+of every row; the 5:1 mirror is 1 um halves in D A1 A2 A3 B A4 A5 A5 A4 B A3 A2 A1 D with the
+cascodes below their units; the opamp's pair is eight units in ABBA BAAB in one NWell, its
+NMOS mirror ABBA; R is one rhigh body, 2 x 112 um. The layout note (docs/layout.md) has the
+floorplan and the extraction.
+
+tp_ctrl through the kit's stock OpenROAD flow on the 1.2 V cells (flow/, `make flow`): the
+figures are the flow row's of the table.
+
+The other analog blocks (tp_mirror, tp_thresh, tp_comp, tp_startup, tp_lvl) and the 2 pF
+capacitor are not drawn: they are simulated as schematics with estimated wire loads, and the
+macro's whole area is not known yet.
+
+## Resolution (an estimate)
+
+An estimate, as ngspice has no periodic noise analysis and its devices are silent in
+transient: the .noise spectra of the comparator's input, the thresholds and the PTAT current,
+turned into crossing jitter (sigma_v over the ramp's slope), added over 64 periods as a random
+walk, with the current's flicker, and the 32 MHz count's quantisation (Tclk / sqrt(6) for two
+asynchronous edges) in quadrature; 3 sigma, in C through the period's slope (the noise bench,
+tools/noise_est.py).
+
+| Term, 3 sigma per 64-period conversion | tt | slow | fast |
+|---|---|---|---|
+| thresholds (noise_vth_c) | 0.011 C | 0.008 C | 0.016 C |
+| comparator (noise_cmp_c) | 0.084 C | 0.064 C | 0.118 C |
+| PTAT current (noise_i_c) | 0.082 C | 0.085 C | 0.074 C |
+| all noise (noise_c) | 0.118 C | 0.107 C | 0.141 C |
+| count quantisation (quant_c) | 0.027 C | 0.010 C | 0.089 C |
+| resolution (res_c), stretch limit 0.1 C | 0.121 C | 0.108 C | 0.166 C |
+
+RESOLUTION_RUN. The stretch limit is missed at every corner; the attempts at it are in
+docs/attempts. At 4 periods the quantisation alone is 16 times larger, 0.35 C an LSB at tt and
+27 C: a part trims from 64-period codes, and a 4-period code suits a fast warning only.
+
+## Not covered
+
+- Only tp_core is drawn. tp_mirror, tp_thresh, tp_comp, tp_startup, tp_lvl and the 2 pF
+  capacitor are simulated as schematics with estimated wire loads, so the macro's area, its
+  wiring and its whole extraction are not known; signoff's table calls these figures "met on
+  the schematic".
+- The trimmed error is the model's, over 0 to 125 C in 1 C steps at each corner; the
+  transistors check the model's period at -40, 27 and 125 C only (model_vs_transistors).
+  The trimmed error over mismatch samples (`make model-spread`) MODEL_SPREAD.
+- The resolution is an estimate (above).
+- tp_ctrl's gate-level bench runs with zero delay; its timing is the flow's static timing at
+  the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty with a 5 % derate. The flow's
+  own `make lvs` fails as installed and is not run: the routed netlist is checked by the
+  gate-level bench only.
+- tp_ctrl's power on VDD_CORE is not estimated.
+- Self-heating (selft=0 on the npn13G2), package stress, ageing and ESD are not modelled; of
+  the kit's latch-up rules only LU.b is measured, on tp_core. signoff's DRC of tp_core leaves
+  out the antenna and density rules.
+- The crossing corners (`make crossings`, docs/crossings.md) ran on the schematic core.
+- Planted faults: with tp_startup removed the core still starts through the opamp's start-up
+  clamp, so that fault (no_startup) is not caught; the start-up path is thus redundant, and
+  whether the injector stays is open.
