@@ -243,3 +243,18 @@ the block benches named in each entry or from the sign-off run that the README n
     the first trip, which comes at 0.81 V against a settled 1.08 V, so the first low phase is
     a third of the others. Fix: the first trip's shortfall below VH is a model term; the first
     low phase is shorter by Ceff_f times it over Isnk.
+
+## Start-up against the stretch limit
+
+53. **A first-charge boost of about 7 I0 made start-up longer** (5.46 us at tt, against 5.36).
+    Cause: vc outran vh, which starts with the core's first current and settles about 0.4 us
+    later. vc crossed vh at 0.14 V, and a false cycle followed with armed still set. Kept: the
+    3 I0 boost (docs/attempts/startup_time_stretch-1.md).
+54. **A pull-down on pc from the injector, 0.45u/40u, delayed start-up to 6.96 us at tt.**
+    Cause: pc fell to 0.76 V, the injector held until about 1.1 us, and the core dipped to
+    0.14 uA when it let go. Weaker pull-downs gained at most 0.29 us. Not kept
+    (docs/attempts/startup_time_stretch-2.md).
+55. **The first-discharge sink lengthened the restart after 20 us off from 4.55 to 7.01 us at
+    tt.** Cause: the core restarts fast, overshoots and swings back, and the boosted first down
+    phase ended with pg still 0.09 V above its final level, so the first counted period was
+    7.1 % long. Open: the sink is not in the product (docs/attempts/startup_time_stretch-3.md).
