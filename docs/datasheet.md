@@ -293,7 +293,7 @@ docs/attempts. At 4 periods the quantisation alone is 16 times larger, 0.35 C an
   the schematic".
 - The trimmed error is the model's, over 0 to 125 C in 1 C steps at each corner; the
   transistors check the model's period at -40, 27 and 125 C only (model_vs_transistors).
-  The trimmed error over mismatch samples (`make model-spread`) MODEL_SPREAD.
+  The trimmed error over mismatch samples (`make model-spread`) gave 0.37 C at most over ten samples at tt (docs/model.md); it is not run at slow and fast.
 - The resolution is an estimate (above).
 - tp_ctrl's gate-level bench runs with zero delay; its timing is the flow's static timing at
   the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty with a 5 % derate. The flow's

@@ -258,3 +258,10 @@ the block benches named in each entry or from the sign-off run that the README n
     tt.** Cause: the core restarts fast, overshoots and swings back, and the boosted first down
     phase ended with pg still 0.09 V above its final level, so the first counted period was
     7.1 % long. Open: the sink is not in the product (docs/attempts/startup_time_stretch-3.md).
+## The model over mismatch
+
+56. **The model's start-up read 35 % short on mismatch sample 7 at 125 C** (2.43 against 3.77
+    us, `make model-spread` at tt). Cause, not examined further: the gap is about one period,
+    so the transistors most likely needed one more period to settle within 1 %, a discrete
+    step that the model's smooth start-up terms do not carry. Open: the model_startup row,
+    at the corners without mismatch, holds at 3.9 %.
