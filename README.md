@@ -10,17 +10,20 @@ thermal warning and shutdown. The regulator enables the sensor for one conversio
 down again.
 
 Every analog block is on transistors as an xschem leaf cell, and the conversion control is
-SystemVerilog. tp_core, the PTAT generator with its opamp, its 5:1 mirror and its resistor, is
-drawn in Magic (docs/layout.md), passes signoff's DRC and LVS, and every bench simulates its
-extraction; the other blocks are still schematic. What is not built or not met is listed in
-`signoff/pending`, which CI prints.
+SystemVerilog, routed through the kit's stock OpenROAD flow on its 1.2 V cells. tp_core, the
+PTAT generator with its opamp, its 5:1 mirror and its resistor, is drawn in Magic
+(docs/layout.md), passes signoff's DRC and LVS, and every bench simulates its extraction; the
+other blocks are still schematic. A real-number SystemVerilog model (docs/model.md), fitted at
+each corner to block sweeps, gives the transfer curve and the error after the two-point trim
+and the fixed third-order curve. The datasheet is docs/datasheet.md. What is not met is listed
+in `signoff/pending`, which CI prints.
 
 ## Block diagram
 
 ```
             VDD (3.0-3.6 V)                                           VDD_CORE (1.2 V)
  +-------------------------------------------------------------+  +---------------------+
- |  tp_core = tp_ptat + R + tp_opamp (drawn, extracted)        |  |  tp_ctrl (RTL)      |
+ |  tp_core = tp_ptat + R + tp_opamp (drawn, extracted)        |  |  tp_ctrl (routed)   |
  |   Q1 20 x 1 | Q2 20 x 4 + R (rhigh)  5:1 cascoded mirror    |  |   clk 32 MHz, rst_n |
  |   opamp: na, nb -> og --Vbrk (loop break)--> pg, pc --------+--+-> start, len64      |
  |  tp_startup: senses zero current, pulls pg down (hysteresis)|  |   -> en_lv, code,   |
@@ -101,23 +104,29 @@ record is doc/design_review.rst.
 `signoff` is the project's sign-off tool and must be on PATH: `signoff run
 signoff/tareperiod.toml` judges every row and check. Only a last line of **SIGNOFF PASS** is
 signed off; SIGNOFF OPEN means that everything that failed is on the pending list. Besides it:
-ngspice (with d_cosim and Icarus' libvvp), xschem, Magic, Icarus Verilog, Python 3 with pytest,
-numpy and KLayout's Python module (klayout), and the IHP SG13G2 kit under `$PDK_ROOT`.
+ngspice (with d_cosim and Icarus' libvvp), xschem, Magic, Icarus Verilog, Yosys, OpenROAD with
+OpenROAD-flow-scripts at `$FLOW_HOME`, Python 3 with pytest, numpy, matplotlib and KLayout's
+Python module (klayout), and the IHP SG13G2 kit under `$PDK_ROOT`.
 
 ## Use
 
 On a fresh machine, two commands:
 
-    make run     # one 4-period conversion at 27 C on transistors: code, period, temperature
+    make run     # one 4-period conversion at 27 C on transistors: code, period, untrimmed temperature
     make test    # what CI runs (.ci/run installs what it needs, then calls it)
 
 `make test` makes the xschem netlists, draws tp_core and takes its extraction (`make layout`),
 builds tp_ctrl for d_cosim, runs the known-answer tests (pytest), prints the layout's rule
 margins, runs `signoff run signoff/tp_core.toml` (tp_core's DRC, LVS, extraction, its loop_core
-row and its layout fault) and `signoff run signoff/tareperiod.toml`, and prints
-`signoff/pending`. `make run`
-prints an untrimmed temperature; the curve and trim come with the model. `make crossings` runs
-the blocks' shortest benches at the crossing corners (docs/crossings.md), outside CI.
+row and its layout fault) and `signoff run signoff/tareperiod.toml` (every bench at every
+corner, the model bench, the flow bench and the planted faults), and prints `signoff/pending`.
+`make run` reads its code through the fixed curve against the nominal period, with no trim, and
+says so.
+
+Outside CI: `make flow` (tp_ctrl through the flow, its slack and the bench on its netlist),
+`make model-curve` and `make model-spread` (the model's transfer curve at each corner, and the
+trim over mismatch samples; docs/model.md), `make datasheet` (the datasheet's plots and table
+from named runs), `make crossings` (docs/crossings.md) and `make slow-ramp-fast`.
 
 ## Layout of the repository
 
@@ -130,16 +139,26 @@ the blocks' shortest benches at the crossing corners (docs/crossings.md), outsid
   (`tp_core_q.tcl`), the mirror (`tp_core_mir.tcl`) and the opamp (`tp_core_op.tcl`);
   `npn_nx4.py` writes the kit's npn13G2 PCell at Nx 4 and `fix_res.py` adds the layers that
   Magic leaves out of rhigh.
-- `rtl/tp_ctrl.sv`, `tb/`: the conversion control, its bench and its d_cosim wrapper.
+- `rtl/tp_ctrl.sv`, `tb/`: the conversion control, its bench (also run on the routed netlist
+  by `tools/gate_bench.sh`) and its d_cosim wrapper.
+- `flow/`: tp_ctrl's OpenROAD-flow-scripts configuration, SDC, the post-tree repair, the
+  routed layout's timing at slow and fast (`sta.tcl`) and `run.sh`; `tools/flow_bench.py` is
+  the flow bench. The flow's own `make lvs` fails as installed and is left out.
+- `model/`: the real-number SystemVerilog model, its Icarus harness and an example parameter
+  file; `tools/model_bench.py` is the model bench (block sweeps, fit, model against
+  transistors), `tools/curve.py` the fixed third-order curve and the trim.
 - `benches/`: plain ngspice decks, each a `[[bench]]` of `signoff/tareperiod.toml`.
 - `crossings/`: the crossing corners.
 - `tools/`: `period.py` (period measurement and the posts of the oscillating benches),
   `noise_est.py` (the noise bench's estimate), `readout.py` (`make run`), `schgen.py`,
   `pex_params.py` (tp_core's extraction for the benches), `rulemargins.py` (LU.b and the
-  wide-line metal spacing measured on the GDS), `layout_png.py`.
+  wide-line metal spacing measured on the GDS), `layout_png.py`, `model_records.py` (the
+  model's long records), `datasheet_plots.py` and `datasheet_table.py` (the datasheet's
+  plots and table).
 - `tests/`: known-answer tests, their waveform cases in `tests/cases/` with their generator,
   and the planted faults in `tests/faults/`.
 - `signoff/`: `tareperiod.toml` (every row), `tp_core.toml` (the drawn core), the locked
   limits and `pending`.
-- `doc/design_review.rst`: the review record. `docs/`: design failures, design targets, the
-  crossings and the layout note with its picture.
+- `doc/design_review.rst`: the review record. `docs/`: the datasheet with its plots, design
+  failures, design targets, the model note, the crossings, the layout note with its picture,
+  and `attempts/`, the recorded attempts at rows still missed.
