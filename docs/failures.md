@@ -243,3 +243,11 @@ the block benches named in each entry or from the sign-off run that the README n
     the first trip, which comes at 0.81 V against a settled 1.08 V, so the first low phase is
     a third of the others. Fix: the first trip's shortfall below VH is a model term; the first
     low phase is shorter by Ceff_f times it over Isnk.
+
+## Resolution attempts
+
+53. **The core sized for flicker lost the loop's phase margin: 26.7 deg at fast** (schematic
+    core, against 73.4 deg). The PTAT units at 4u/20u and the opamp's mirror M3 and M4 at
+    12u/20u, each four times the gate area, cut the current's noise term at fast by 21 %. Cause: the larger
+    mirror costs 30 deg (the units alone left 57.2 deg, with 420 um2 more of gate on pg). Not
+    taken; the resolution row stays missed at fast (docs/attempts/resolution-3.md).
