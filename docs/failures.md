@@ -258,9 +258,18 @@ the block benches named in each entry or from the sign-off run that the README n
     tt.** Cause: the core restarts fast, overshoots and swings back, and the boosted first down
     phase ended with pg still 0.09 V above its final level, so the first counted period was
     7.1 % long. Open: the sink is not in the product (docs/attempts/startup_time_stretch-3.md).
+
+## Resolution attempts
+
+56. **The core sized for flicker lost the loop's phase margin: 26.7 deg at fast** (schematic
+    core, against 73.4 deg). The PTAT units at 4u/20u and the opamp's mirror M3 and M4 at
+    12u/20u, each four times the gate area, cut the current's noise term at fast by 21 %.
+    Cause: the larger mirror costs 30 deg (the units alone left 57.2 deg, with 420 um2 more of
+    gate on pg). Not taken; the resolution row stays missed at fast (docs/attempts/resolution-3.md).
+
 ## The model over mismatch
 
-56. **The model's start-up read 35 % short on mismatch sample 7 at 125 C** (2.43 against 3.77
+57. **The model's start-up read 35 % short on mismatch sample 7 at 125 C** (2.43 against 3.77
     us, `make model-spread` at tt). Cause, not examined further: the gap is about one period,
     so the transistors most likely needed one more period to settle within 1 %, a discrete
     step that the model's smooth start-up terms do not carry. Open: the model_startup row,
