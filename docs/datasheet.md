@@ -281,8 +281,12 @@ tools/noise_est.py).
 | count quantisation (quant_c) | 0.027 C | 0.010 C | 0.089 C |
 | resolution (res_c), stretch limit 0.1 C | 0.121 C | 0.108 C | 0.166 C |
 
-RESOLUTION_RUN. The stretch limit is missed at every corner; the attempts at it are in
-docs/attempts. At 4 periods the quantisation alone is 16 times larger, 0.35 C an LSB at tt and
+RESOLUTION_RUN. The stretch limit is missed at every corner; three attempts at it are in
+docs/attempts (resolution-1.md to -3.md): a comparator sized for flicker meets it at tt and
+slow but not at fast, where the count alone gives 0.089 C. The estimate counts the
+comparator's noise alike at both crossings, though slow noise moves both trip points together
+and largely cancels in the period; counting only its part above 100 kHz, fast would still read
+about 0.108 C in the first attempt, so the figure above is likely pessimistic. At 4 periods the quantisation alone is 16 times larger, 0.35 C an LSB at tt and
 27 C: a part trims from 64-period codes, and a 4-period code suits a fast warning only.
 
 ## Not covered
@@ -293,7 +297,8 @@ docs/attempts. At 4 periods the quantisation alone is 16 times larger, 0.35 C an
   the schematic".
 - The trimmed error is the model's, over 0 to 125 C in 1 C steps at each corner; the
   transistors check the model's period at -40, 27 and 125 C only (model_vs_transistors).
-  The trimmed error over mismatch samples (`make model-spread`) gave 0.37 C at most over ten samples at tt (docs/model.md); it is not run at slow and fast.
+  The trimmed error over mismatch samples (`make model-spread`) gave 0.37 C at most over ten
+  samples at tt (docs/model.md); it is not run at slow and fast.
 - The resolution is an estimate (above).
 - tp_ctrl's gate-level bench runs with zero delay; its timing is the flow's static timing at
   the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty with a 5 % derate. The flow's
