@@ -286,7 +286,7 @@ docs/attempts (resolution-1.md to -3.md): a comparator sized for flicker meets i
 slow but not at fast, where the count alone gives 0.089 C. The estimate counts the
 comparator's noise alike at both crossings, though slow noise moves both trip points together
 and largely cancels in the period; counting only its part above 100 kHz, fast would still read
-about 0.108 C in the first attempt, so the figure above is likely pessimistic. At 4 periods the quantisation alone is 16 times larger, 0.35 C an LSB at tt and
+about 0.108 C with the second attempt's sizes, still above the limit. At 4 periods the quantisation alone is 16 times larger, 0.35 C an LSB at tt and
 27 C: a part trims from 64-period codes, and a 4-period code suits a fast warning only.
 
 ## Not covered
