@@ -48,7 +48,11 @@ are the project's own.
 The column "Basis" says what was simulated. **extracted core**: tp_core's Magic extraction
 (devices and wiring capacitance) with the other blocks' xschem netlists and their schematic
 wire loads; signoff's table calls these "met on the schematic", because those blocks are not
-drawn. **RTL**: the conversion control alone.
+drawn. **model**: the real-number model, fitted at that corner to block sweeps of the same
+netlists (tp_core extracted); "model against extracted core" compares it with the same bench's
+whole-sensor transistor runs. **RTL**: the conversion control's bench alone. **gates**: the
+same bench on the routed netlist with the kit's cell models, zero delay. **routed layout**:
+the flow's static timing at the kit's slow and fast Liberty corners and its router's DRC.
 
 | Row | Figure | Limit | tt | slow | fast | Basis | Status |
 |---|---|---|---|---|---|---|---|
@@ -68,19 +72,24 @@ drawn. **RTL**: the conversion control alone.
 | supply_shift | psr.shift_c | <= 0.5 C | 0.043 | 0.023 | 0.082 | extracted core | met |
 | conversion_typical | conv4.code_err_lsb | <= 1 LSB, tt | 0.13 (code 368) | - | - | extracted core | met |
 | conversion_corners | conv4.code_err_lsb | <= 1 LSB | 0.13 | 0.50 | 0.16 | extracted core | met |
-| logic_bench | logic.failures | 0 | 0 of 141 cases | - | - | RTL | met |
+| logic_bench | logic.failures | 0 | 0 of 329 cases | - | - | RTL | met |
+| logic_gates (project) | flow.gate_failures | 0 | 0 of 329 cases | - | - | gates | met |
 | restart_time (project) | restart.t_restart_us | <= 20 us | 7.18 | 13.15 | 2.10 | extracted core | met |
 | ramp_start_time (project, 1 us ramp) | ramp.t_ramp_us | <= 20 us | 6.58 | 16.44 | 1.99 | extracted core | met |
 | slow_ramp_start_time (project, 1 ms ramp) | ramp_slow.t_ramp_us | <= 20 us | 6.04 | 15.83 | 2.25 (make slow-ramp-fast) | extracted core | met |
 | vdd_first_enable (project) | ramp.en_vddfirst_v | <= 0.5 V | 0.14 | 0.16 | 0.45 | extracted core | met |
 | vdd_first_current (project) | ramp.idd_vddfirst_ua | <= 1 uA | 0.0002 | 0.0008 | 0.0076 | extracted core | met |
 | switch_break_before_make (project) | switches.gap_ns | >= 0 ns | 0.07 | 0.11 | 0.043 | extracted core | met |
-| trimmed_error | model.trim_err_c | <= 2 C | - | - | - | - | pending: the model is not built |
-| model_vs_transistors | model.model_err_pct | <= 0.3 % | - | - | - | - | pending: the model is not built |
-| flow_setup_slack, flow_hold_slack, flow_violations | flow.* | >= 0 ns, >= 0 ns, 0 | - | - | - | - | pending: the flow is not built |
-| resolution (stretch, estimate) | noise.res_c | <= 0.1 C | 0.121 | 0.108 | 0.166 | extracted core | missed |
-| startup_time_stretch (stretch) | startup.t_start_us | <= 5 us | 5.36 | 13.22 | 2.09 | extracted core | missed at tt and slow |
-| untrimmed_spread (stretch, reported) | model.untrim_err_c | none | - | - | - | - | the model is not built |
+| trimmed_error | model.trim_err_c | <= 2 C | 0.284 | 0.305 | 0.335 | model | met |
+| model_vs_transistors | model.model_err_pct | <= 0.3 % | 0.073 | 0.048 | 0.115 | model against extracted core | met |
+| model_startup (project) | model.model_start_err_pct | <= 10 % | 2.27 | 0.46 | 3.95 | model against extracted core | met |
+| model_supply (project) | model.model_idd_err_pct | <= 5 % | 2.32 | 2.03 | 2.67 | model against extracted core | met |
+| flow_setup_slack | flow.setup_slack_ns | >= 0 ns | 4.63 (worst of the flow's slow and fast, 5 % derate) | - | - | routed layout | met |
+| flow_hold_slack | flow.hold_slack_ns | >= 0 ns | 0.105 (worst of slow and fast, 5 % derate) | - | - | routed layout | met |
+| flow_violations | flow.violations | 0 | 0 | - | - | routed layout | met |
+| resolution (stretch, estimate) | noise.res_c | <= 0.1 C | 0.121 | 0.108 | 0.166 | extracted core | missed; three attempts recorded |
+| startup_time_stretch (stretch) | startup.t_start_us | <= 5 us | 5.36 | 13.22 | 2.09 | extracted core | missed at tt and slow; three attempts recorded |
+| untrimmed_spread (stretch, reported) | model.untrim_err_c | none | 0.43 | 42.6 | 52.0 | model | reported |
 
 The same run: I0 0.999 / 0.528 / 2.260 uA and the period 2.874 / 6.816 / 0.936 us at tt /
 slow / fast (startup bench). The period is about 4 to 6 % longer than on the schematic core,
