@@ -37,10 +37,13 @@ in `signoff/pending`, which CI prints.
 ## Results
 
 From `.ci/run` (which calls `make test`, and so `signoff run` on `signoff/tp_core.toml` and on
-`signoff/tareperiod.toml`) on a clean clone of commit 243609e with an empty HOME, 2026-12-25,
-on 8 cores. tp_core ended SIGNOFF PASS and tareperiod SIGNOFF OPEN: only rows and faults on
-the pending list failed. CI took 30 min 54 s; tareperiod's spec check took 27 min 24 s and its longest ngspice run,
-ramp_slow at tt, 8 min 0 s. Corners:
+`signoff/tareperiod.toml`) on a clean clone of commit 0166086 with an empty HOME, 2026-12-25,
+on 8 cores. tp_core ended SIGNOFF PASS and tareperiod SIGNOFF OPEN: its spec check passed all 27
+items (the stretch rows gate nothing), and the only failing item was the listed-miss fault
+on the pending list. CI took 30 min 38 s;
+tareperiod's spec check took 19 min 6 s and its faults 11 min 3 s; the longest ngspice run in
+the spec check was ramp_slow at tt, 5 min 14 s, and the longest single bench run the model
+bench at tt under the fault ct_mos_gate, 6 min 0 s. Corners:
 tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, wcs), fast (ff, 3.6 V, 125 C, bcs). Mismatch rows use
 fixed seeds and give the worst sample. Rows marked stretch gate nothing; rows marked project
 are the project's own.
@@ -82,7 +85,7 @@ the flow's static timing at the kit's slow and fast Liberty corners and its rout
 | switch_break_before_make (project) | switches.gap_ns | >= 0 ns | 0.07 | 0.11 | 0.043 | extracted core | met |
 | trimmed_error | model.trim_err_c | <= 2 C | 0.284 | 0.305 | 0.335 | model | met |
 | model_vs_transistors | model.model_err_pct | <= 0.3 % | 0.073 | 0.048 | 0.115 | model against extracted core | met |
-| model_startup (project) | model.model_start_err_pct | <= 10 % | 2.27 | 0.46 | 3.95 | model against extracted core | met |
+| model_startup (project) | model.model_start_err_pct | <= 10 % | 2.27 | 0.46 | 3.94 | model against extracted core | met |
 | model_supply (project) | model.model_idd_err_pct | <= 5 % | 2.32 | 2.03 | 2.67 | model against extracted core | met |
 | flow_setup_slack | flow.setup_slack_ns | >= 0 ns | 4.63 (worst of the flow's slow and fast, 5 % derate) | - | - | routed layout | met |
 | flow_hold_slack | flow.hold_slack_ns | >= 0 ns | 0.105 (worst of slow and fast, 5 % derate) | - | - | routed layout | met |
@@ -99,7 +102,10 @@ pass, its area is 11,658 um2 and its wiring capacitance 464.9 fF, and loop_core 
 alone with the rest of the sensor's load lumped on pg and pc) gives a phase margin of at least
 70.9 deg over the three corners. The planted faults are caught: core_enable_swapped (EN and ENB
 swapped on the core) turns startup_time from met to missed, and q2_unit_on_na (one Q2 unit
-strapped to node A in the layout script) fails tp_core's LVS. The fault no_startup
+strapped to node A in the layout script) fails tp_core's LVS; ct_mos_gate (the timing
+capacitor drawn as a MOS gate capacitor) takes model_vs_transistors to 0.530 / 0.475 /
+0.519 %; ctrl_count_short (the edge count stopping one edge early) gives 71 failures of 329
+cases in logic_bench. The fault no_startup
 (tp_startup removed) is a listed miss: tp_opamp's start-up clamp starts the core without the
 injector.
 
