@@ -166,7 +166,10 @@ the block benches named in each entry or from the sign-off run that the README n
     (MNk0 to MNk2) pulls og low whenever the core is dead, so it starts the core on its own.
     The fault stays as a listed miss, and a second fault, EN and ENB swapped on tp_core, holds
     the startup row to a dead core. Whether the injector stays as a second start-up path is
-    open.
+    open. Without the injector the core also met startup_low_current (17.08 us), restart_time
+    (13.63 us) and ramp_start_time (16.42 us) at slow (signoff sim of lowi0, restart and ramp
+    at slow on a copy of commit a638ddd with the fault's patch applied): the clamp alone starts
+    it in every start-up case tried.
 38. **A block saved with `save build/layout/CELL` came back empty**, and its GDS had the path as
     its top cell. Cause: Magic 8.3 renames a cell saved under a path to that path, so a later
     `load` or `getcell CELL` makes a new empty cell. Fix: `cellname filepath CELL build/layout`
