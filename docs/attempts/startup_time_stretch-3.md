@@ -120,9 +120,8 @@ Either way the period must shrink to about a third at every corner. At fast, T w
 0.33 us: the 64-period count falls from about 1,900 to about 670. The count's quantisation,
 Tclk / sqrt(6) / (N T |d ln T / d theta|), rises from about 0.09 C to 0.25 C at 3 sigma,
 against a resolution stretch that is already missed at fast (0.166 C). The comparator delay's
-share of the period, and with it its share of the supply shift (0.08 % of T at fast in
-Architecture, section 4, supply shift), grows threefold. The fastest period, about 10 clocks,
-falls below the conversion control's 13-clock floor. This is analysis only, not a product
-change. Architecture, section 4 (start-up) reaches the same conclusion from its own budget,
-T_slow about 1 us. The stretch row stays printed as unmet at slow, with the best figure from
+share of the period, and with it its share of the supply shift (0.08 % of T at fast in the
+supply-shift budget), grows threefold. The fastest period, about 10 clocks, falls below the
+conversion control's 13-clock floor. This is analysis only, not a product change. The
+start-up budget reaches the same conclusion from its own figures, T_slow about 1 us. The stretch row stays printed as unmet at slow, with the best figure from
 these attempts: 11.57 us (attempt 3).
