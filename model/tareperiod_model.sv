@@ -15,8 +15,8 @@ module tareperiod_model (
   localparam real Q_E  = 1.602176634e-19;
   localparam real T0C  = 273.15;
   localparam real THN  = 300.15;
-  localparam real VDD_MIN = 2.9;
-  localparam real VDD_MAX = 3.7;
+  localparam real VDD_MIN = 3.0;
+  localparam real VDD_MAX = 3.6;
 
   // PARAMETERS (SI units, from load)
   real R0, TC1, TC2, VOS;                      // resistor and offset
@@ -107,8 +107,9 @@ module tareperiod_model (
     return (ceff_r(tc) * (vsw(tc) + below_vl) + e_f(tc)) / (isrc(tc) + iboost(tc));
   endfunction
 
-  // supply current, running
-  function automatic real idd_run(real tc); return IDDK * iptat(tc) + IDD0 + QDD / period(tc); endfunction
+  // supply current: enabled, then with the edges
+  function automatic real idd_dc(real tc);  return IDDK * iptat(tc) + IDD0;                 endfunction
+  function automatic real idd_run(real tc); return idd_dc(tc) + QDD / period(tc);           endfunction
 
   // PARAMETER FILE
   function automatic bit is_digit(byte c); return c >= "0" && c <= "9"; endfunction
@@ -277,9 +278,9 @@ module tareperiod_model (
 
   always @(posedge en) if (en === 1'b1) begin : running
     if (!loaded) $fatal(1, "tareperiod_model: en rose before load()");
-    idd = IDD0;
     // first high phase: the comparator wakes charging
     edge_to(1'b1);
+    idd = idd_dc(tc);
     if (!(isrc(tc) > 0.0 && isnk(tc) > 0.0))
       $fatal(1, "tareperiod_model: source or sink current not positive at %g C", tc);
     wait_s(t_first(tc), "first high phase");

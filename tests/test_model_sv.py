@@ -317,11 +317,11 @@ def test_missing_temperature_file_fails(vvp, tmp_path):
     assert failed(r) and "cannot open temperature file" in r.stdout + r.stderr
 
 
-@pytest.mark.parametrize("vdd", [2.85, 3.75])
+@pytest.mark.parametrize("vdd", [2.95, 3.65])
 def test_supply_out_of_range_makes_osc_unknown(vvp, tmp_path, vdd):
     r = run(vvp, tmp_path, EXAMPLE_TEXT, [27.0], vdd=vdd)
     text = r.stdout + r.stderr
-    assert failed(r) and "outside 2.9..3.7 V" in text and "osc is x" in text
+    assert failed(r) and "outside 3..3.6 V" in text and "osc is x" in text
 
 
 def test_model_stopping_fails(vvp, tmp_path):
@@ -382,7 +382,8 @@ def test_enable_supply_current_and_temperature_step(tmp_path):
     cold, hot = Eq(EX, 27.0), Eq(EX, 125.0)
 
     assert show["off"] == ("0", 0.0, EX["IOFF"])
-    assert show["core"] == ("1", cold.i0, EX["IDD0"])
+    assert show["core"][:2] == ("1", cold.i0)
+    assert show["core"][2] == pytest.approx(EX["IDDK"] * cold.i0 + EX["IDD0"], rel=1e-12)
     assert show["run"][0] == "1" and show["run"][1] == pytest.approx(cold.i0, rel=1e-12)
     assert show["run"][2] == pytest.approx(EX["IDDK"] * cold.i0 + EX["IDD0"], rel=1e-12)
     assert show["down"] == ("0", 0.0, EX["IOFF"])
@@ -404,7 +405,7 @@ def test_enable_supply_current_and_temperature_step(tmp_path):
 
     # vdd out of range at an edge: osc is x until an edge finds it back in range
     assert show["bad"][0] == "x" and show["good"][0] in ("0", "1")
-    assert "vdd = 3.8 V is outside 2.9..3.7 V" in r.stdout
+    assert "vdd = 3.8 V is outside 3..3.6 V" in r.stdout
 
 
 def test_wave_file_reads_as_a_start_up_bench(vvp, tmp_path, monkeypatch):

@@ -27,8 +27,9 @@ LN20 = math.log(20.0)
 
 # block sweeps
 TEMPS = [-40.0, -12.5, 15.0, 42.5, 70.0, 97.5, 125.0]
-# model against transistors
-CHECK_TEMPS = [-40.0, 27.0, 125.0]
+# model against transistors: the row's three, then 0 C and the upper trim point
+CHECK_TEMPS = [-40.0, 27.0, 125.0, 0.0, 110.0]
+TAGS = {-40.0: "cold", 27.0: "room", 125.0: "hot", 0.0: "zero", 110.0: "trim"}
 # trimmed error
 CURVE_TEMPS = [float(t) for t in range(0, 126)]
 
@@ -218,24 +219,28 @@ def sweep_ramps(work: Path, s: Sweep) -> None:
     s.isrc = mean_current(s.src, s.vl, s.vh)
     s.isnk = mean_current(s.snk, s.vl, s.vh)
     # rising edge: i(Vvc) = i_mirror - C dv/dt
+    vmid = 0.5 * (s.vl + s.vh)
     ta = crossing(t, vc, s.vl, t8, rising=True)
     tc = crossing(t, vc, s.vh, t8, rising=True)
     q = integral(d, "ivc", ta, tc)
     s.c_r = (s.isrc * (tc - ta) - q) / vsw
-    s.e_r, s.td_r, qdd_r = edge(d, tc, sr, falling=False)
+    s.e_r, s.td_r, qdd_r = edge(d, tc, sr, False, crossing(t, vc, vmid, t8, rising=True))
     # falling edge: i(Vvc) = i_mirror + C |dv/dt|
     ta = crossing(t, vc, s.vh, t12, rising=False)
     tc = crossing(t, vc, s.vl, t12, rising=False)
     q = integral(d, "ivc", ta, tc)
     s.c_f = (q + s.isnk * (tc - ta)) / vsw
-    s.e_f, s.td_f, qdd_f = edge(d, tc, sr, falling=True)
+    s.e_f, s.td_f, qdd_f = edge(d, tc, sr, True, crossing(t, vc, vmid, t12, rising=False))
     s.q_dd = qdd_r + qdd_f
     s.dv_first = s.vh - s.v_first
 
-def edge(d: dict[str, np.ndarray], tc: float, sr: float, falling: bool) -> tuple[float, float, float]:
+def edge(d: dict[str, np.ndarray], tc: float, sr: float, falling: bool,
+         t_mid: float) -> tuple[float, float, float]:
     """Excess charge on vc after the trip point, the delay to the current's reversal, and the
     excess VDD charge of the edge. The current after the edge is a line fitted 60 to 180 mV past
-    the trip point, where the new phase runs still."""
+    the trip point, where the new phase runs still. The VDD charge also counts the approach, from
+    vc at mid-swing (t_mid) to the trip: the comparator's first stage leaves saturation there
+    and the supply current dips below the held level that idd_on takes."""
     t = d["time"]
     ta, tb = tc + 0.06 / sr, tc + 0.18 / sr
     m = (t > ta) & (t < tb)
@@ -250,6 +255,7 @@ def edge(d: dict[str, np.ndarray], tc: float, sr: float, falling: bool) -> tuple
     m0 = (t > tc - 0.3 / sr) & (t < tc - 0.02 / sr)
     dd_after = np.poly1d(np.polyfit(t[m], d["idd"][m], 1))
     qdd = integral(d, "idd", tc, tb, dd_after)
+    qdd += integral(d, "idd", t_mid, tc) - at(d, "idd", t_mid) * (tc - t_mid)
     if m0.sum() < 2:
         raise BenchError(f"too few points before the edge at {tc:.6g} s")
     return e, td, qdd
@@ -257,15 +263,16 @@ def edge(d: dict[str, np.ndarray], tc: float, sr: float, falling: bool) -> tuple
 
 # ---- fit -----------------------------------------------------------------------------------
 
-def kit_nf() -> float:
-    """npn13G2's emission coefficient, from the kit's model card."""
+def kit_npn(name: str) -> float:
+    """A parameter of npn13G2's VBIC model card in the kit."""
     p = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_hbt_mod.lib"
     if not p.is_file():
         raise BenchError(f"{p}: no npn13G2 model card")
     text = p.read_text(errors="replace")
-    m = re.search(r"\.model\s+npn13G2_NX_vbic\b.*?\n\+\s*nf\s*=\s*([0-9.eE+-]+)", text, re.S)
+    card = re.search(r"\.model\s+npn13G2_NX_vbic\b(.*?)(?=\n\s*\.model|\Z)", text, re.S)
+    m = card and re.search(rf"\n\+\s*{name}\s*=\s*([0-9.eE+-]+)", card.group(1))
     if not m:
-        raise BenchError(f"{p}: no nf in npn13G2_NX_vbic")
+        raise BenchError(f"{p}: no {name} in npn13G2_NX_vbic")
     return float(m.group(1))
 
 
@@ -297,8 +304,11 @@ def fit(sw: list[Sweep]) -> tuple[dict[str, float], dict[str, float]]:
         p[key + "0"], p[key + "1"], p[key + "2"] = a, b, c
         res[name] = float(np.max(np.abs((a + b * dT + c * dT ** 2) / k - 1)))
 
-    # Vsw = NF UT ln(I0 / IS(theta)), IS = IS0 (theta/THN)^(XIS/NF) exp(-EA (1 - theta/THN) / (NF UT))
-    nf = kit_nf()
+    # Vsw = NF UT ln(I0 / IS(theta)), IS = IS0 (theta/THN)^(XIS/NF) exp(-EA (1 - theta/THN) / (NF UT)):
+    # a curve fit in the Vbe law's form. Vsw is vh - vl with the comparator's offsets in it, so
+    # XIS and EA come out near -1 correlated and away from the kit's; with XIS held at the kit's
+    # value the law leaves 0.15 % of Vsw, half the period's budget.
+    nf = kit_npn("nf")
     vsw = np.array([s.vh - s.vl for s in sw])
     a, xis, ea = lsq([ut, -ut * np.log(th / THN), 1 - th / THN], vsw - nf * ut * np.log(i0))
     p.update(NF=nf, IS0=math.exp(-a / nf), XIS=xis, EA=ea)
@@ -323,9 +333,11 @@ def fit(sw: list[Sweep]) -> tuple[dict[str, float], dict[str, float]]:
     poly("dv_first", np.array([s.dv_first for s in sw]), 2, ["DVF0", "DVF1", "DVF2"])
     poly("boost", np.array([s.iboost for s in sw]) / i0, 1, ["KB0", "KB1"])
 
-    # idd = IDDK I0 + IDD0 + QDD / T
+    # idd = IDDK I0 + IDD0 + QDD / T, with IDD0 >= 0 (through the origin where it fits below)
     idd = np.array([s.idd_on for s in sw])
     k, c = lsq([i0, one], idd)
+    if c < 0:
+        k, c = float(lsq([i0], idd)[0]), 0.0
     p.update(IDDK=k, IDD0=c, QDD=float(np.mean([s.q_dd for s in sw])))
     res["idd"] = float(np.max(np.abs((k * i0 + c) / idd - 1)))
     p["IOFF"] = float(np.max([s.idd_off for s in sw]))
@@ -385,9 +397,11 @@ def model_start(work: Path, temp_c: float, vdd: float) -> float:
 
 # ---- the whole sensor ----------------------------------------------------------------------
 
-def whole(work: Path, temp_c: float, t_model: float, ts_model: float, vdd: float) -> tuple[float, float, float]:
-    """Period, start-up time and supply current of the whole sensor at one temperature. The run
-    lasts the model's start-up and period, with margin."""
+def whole(work: Path, temp_c: float, t_model: float, ts_model: float,
+          vdd: float) -> tuple[float, float, float, float, float]:
+    """Period, start-up time, supply current, its peak and the VDD charge of one comparator edge
+    of the whole sensor at one temperature. The run lasts the model's start-up and period, with
+    margin."""
     tstop = EN_WHOLE + 1.5 * ts_model + (TAIL + 3) * 1.1 * t_model
     deck = make_deck(ROOT / "benches" / "model_whole.sp", {"tstop": tstop}, temp_c,
                      f"model_whole at {temp_c:g} C")
@@ -402,7 +416,19 @@ def whole(work: Path, temp_c: float, t_model: float, ts_model: float, vdd: float
     edges = [e for e in period.crossings(w.t, w["up"], vdd / 2) if e[0] >= EN_WHOLE]
     rises, _ = period.rising_periods(edges[1:] if edges and edges[0][1] > 0 else edges)
     idd = period.mean_over_periods(w.t, w["idd"], rises[-(TAIL + 1)], rises[-1])
-    return steady, t_start, idd
+    t, i = np.array(w.t), np.array(w["idd"])
+    tail = [tc for tc, _ in edges if rises[-(TAIL + 1)] <= tc < rises[-1]]
+    peak = float(np.max(i[(t >= rises[-(TAIL + 1)]) & (t <= rises[-1])]))
+    # each edge's charge over the level 60 ns after it, from 10 ns before
+    qs = []
+    for tc in tail:
+        a, b = tc - 10e-9, tc + 60e-9
+        m = (t > a) & (t < b)
+        tg = np.concatenate(([a], t[m], [b]))
+        qs.append(float(np.trapezoid(np.interp(tg, t, i), tg)) - float(np.interp(b, t, i)) * (b - a))
+    if not qs:
+        raise BenchError(f"the whole sensor at {temp_c:g} C: no edge in its last periods")
+    return steady, t_start, idd, peak, max(qs)
 
 
 # ---- main ----------------------------------------------------------------------------------
@@ -429,30 +455,34 @@ def main() -> int:
     p, res = fit(sweeps)
     for k, v in res.items():
         print(f"fit_resid_{k}_pct = {100 * v:.4f}")
+    print(f"Vbe law, a curve fit: XIS {p['XIS']:.3f}, EA {p['EA']:.4f} eV; the kit's npn13G2: "
+          f"XIS {kit_npn('xis'):.3f}, EA {kit_npn('ea'):.4f} eV")
     params = out / "model.params"
     write_params(params, p)
 
     check = run_model(out, params, CHECK_TEMPS, waves=True)
     curve_rows = run_model(out, params, CURVE_TEMPS, waves=False)
 
-    errs, start_errs, idd_errs = [], [], []
+    errs, start_errs, idd_errs = {}, {}, {}
     for tc in CHECK_TEMPS:
         m = check[tc]
         ts_m = model_start(out, tc, vdd)
-        t_tr, ts_tr, idd_tr = whole(out / f"whole{tc:g}", tc, m["period"], ts_m, vdd)
+        t_tr, ts_tr, idd_tr, peak_tr, qe_tr = whole(out / f"whole{tc:g}", tc, m["period"], ts_m, vdd)
         e = 100 * (m["period"] / t_tr - 1)
         es = 100 * (ts_m / ts_tr - 1)
         ei = 100 * (m["idd"] / idd_tr - 1)
-        errs.append(e)
-        start_errs.append(es)
-        idd_errs.append(ei)
-        tag = {-40.0: "cold", 27.0: "room", 125.0: "hot"}[tc]
+        errs[tc] = e
+        start_errs[tc] = es
+        idd_errs[tc] = ei
+        tag = TAGS[tc]
         print(f"period_{tag}_us = {t_tr * 1e6:.5f}")
         print(f"model_period_{tag}_us = {m['period'] * 1e6:.5f}")
         print(f"t_start_{tag}_us = {ts_tr * 1e6:.4f}")
         print(f"model_t_start_{tag}_us = {ts_m * 1e6:.4f}")
         print(f"idd_{tag}_ua = {idd_tr * 1e6:.4f}")
         print(f"model_idd_{tag}_ua = {m['idd'] * 1e6:.4f}")
+        print(f"idd_peak_{tag}_ua = {peak_tr * 1e6:.1f}")
+        print(f"q_edge_{tag}_pc = {qe_tr * 1e12:.4f}")
         tot = m["period"]
         print(f"share_main_{tag}_pct = {100 * m['main'] / tot:.4f}")
         print(f"share_delay_{tag}_pct = {100 * m['delay'] / tot:.4f}")
@@ -461,9 +491,11 @@ def main() -> int:
     def worst(xs: list[float]) -> float:
         return max(abs(x) for x in xs)
 
-    print(f"model_err_pct = {worst(errs):.4f}")
-    print(f"model_start_err_pct = {worst(start_errs):.3f}")
-    print(f"model_idd_err_pct = {worst(idd_errs):.3f}")
+    ends = (-40.0, 27.0, 125.0)
+    print(f"model_err_pct = {worst([errs[t] for t in ends]):.4f}")
+    print(f"model_err_mid_pct = {worst([errs[t] for t in (0.0, 110.0)]):.4f}")
+    print(f"model_start_err_pct = {worst([start_errs[t] for t in ends]):.3f}")
+    print(f"model_idd_err_pct = {worst([idd_errs[t] for t in ends]):.3f}")
 
     tab = out / "model_curve.txt"
     tab.write_text("".join(f"{t:g} {curve_rows[t]['period']:.12e}\n" for t in CURVE_TEMPS))

@@ -36,9 +36,16 @@ Start-up: the comparator wakes high at enable; the first trip comes t_first afte
 0 V with the source and the first-charge boost, while the core and vh start), at a level DVF
 below VH, so the first low phase is shorter by Ceff_f DVF / Isnk; then t_lo, t_hi as above.
 I0 steps to its value at t_core, the time the core's current reaches 90 %. The supply current
-while running is IDDK I0 + IDD0 + QDD / T, QDD being the VDD charge of the two edges.
+is IDDK I0 + IDD0 from enable and IDDK I0 + IDD0 + QDD / T once the first trip has come, QDD
+being the VDD charge of the two edges; IDD0 is held at zero or above. The model checks vdd
+against 3.0 to 3.6 V at every edge and makes osc unknown outside it.
 
-NF is read from the kit's npn13G2 model card; every other parameter is fitted.
+NF is read from the kit's npn13G2 model card; every other parameter is fitted. The Vbe law is a
+curve fit in the law's form, not the kit's npn: Vsw is vh - vl, with the comparator's offsets
+in it, and XIS and EA come out near -1 correlated, at about 3.9 and 0.99 eV against the kit's
+2.30 and 1.056 eV (the bench prints both). Held at the kit's XIS, the law leaves 0.15 % of Vsw
+(0.83 mV at -40 and 125 C, tt), half the model's 0.3 % budget for the period, against 0.006 %
+free.
 
 ## The model bench
 
@@ -50,7 +57,7 @@ cell, so the extracted tp_core is simulated where the other cells are schematic,
 |---|---|---|
 | benches/model_dc.sp | the sensor's cells with vc held by a source and the steering held | I0 and its 90 % time, the source and the sink at three levels of vc (a quadratic gives each one's mean over the swing), the boost, the supply current in each phase and powered down, vh and vl |
 | benches/model_first.sp | the whole sensor from an unpowered state | the time of the first trip and vc's level there (only that edge is taken) |
-| benches/model_ramps.sp | the cells with vc driven by a source, the comparator steering the mirror, no timing capacitor | the trip points (vc at sr/20 through each), then at the real ramp sr: Ceff of each phase from the charge between the trip points less the source's or the sink's mean current, and E, td and the edge's VDD charge at each edge |
+| benches/model_ramps.sp | the cells with vc driven by a source, the comparator steering the mirror, no timing capacitor | the trip points (vc at sr/20 through each), then at the real ramp sr: Ceff of each phase from the charge between the trip points less the source's or the sink's mean current, and E, td and the edge's VDD charge at each edge, counted from vc at mid-swing (the supply dips as the comparator's first stage leaves saturation before the trip) to the new phase's level after it |
 
 The fit is least squares on the seven temperatures: I0's law is linear in R0, R0 TC1, R0 TC2
 and VOS; the Vsw law in ln IS0, XIS and EA; the rest are polynomials in d. The bench prints each
@@ -58,16 +65,19 @@ law's largest residual (fit_resid_*_pct). The parameters go to model.params in t
 folder; Icarus runs the model (`model/tareperiod_model_tb.sv`) from 0 to 125 C in 1 C steps
 for the trim, and at -40, 27 and 125 C with waveforms for the start-up.
 
-The whole sensor then runs at -40, 27 and 125 C (benches/model_whole.sp: as the startup
+The whole sensor then runs at -40, 0, 27, 110 and 125 C (benches/model_whole.sp: as the startup
 bench, from an unpowered state, en_lv at 5 us). The start-up time of both, model and
 transistors, is measured by the same code (tools/period.py, as the startup bench: the later of
 I0 at 90 % and the end of the first period within 1 % of the steady one), the period as the
 mean of the last four, and the supply current over those periods. The bench prints:
 
-- model_err_pct: the largest |model period / transistor period - 1| of the three, the row
-  model_vs_transistors;
-- model_start_err_pct and model_idd_err_pct: the same for start-up time and supply current,
-  the project's rows model_startup (10 %) and model_supply (5 %);
+- model_err_pct: the largest |model period / transistor period - 1| at -40, 27 and 125 C, the
+  row model_vs_transistors; model_err_mid_pct the same at 0 C and at the upper trim point,
+  110 C, the project's row model_mid_temps (0.3 %);
+- model_start_err_pct and model_idd_err_pct: the same for start-up time and supply current at
+  -40, 27 and 125 C, the project's rows model_startup (10 %) and model_supply (5 %);
+- idd_peak_*_ua and q_edge_*_pc: the transistors' peak supply current over the last periods
+  and the largest VDD charge of one comparator edge over the level 60 ns after it;
 - trim_err_c, untrim_err_c: the model's codes (64 periods, 32 MHz, rounded) read through the
   fixed third-order curve of tools/curve.py, trimmed at 27 and 110 C, and untrimmed against
   the nominal period at 27 C of tools/readout.py; the rows trimmed_error and untrimmed_spread;
