@@ -10,7 +10,7 @@ Cosc  osc_lv 0 10f
 .control
 set num_threads=1
 save xdut.up @n.xdut.xcore.xr1.nr1[ibody]
-tran 2n 70u 0 5n uic
+tran 2n 70u 0 4n uic
 let up = v(xdut.up)
 * ibody reads negative for a current from nb into nq
 let i0 = -@n.xdut.xcore.xr1.nr1[ibody]

@@ -277,3 +277,30 @@ the block benches named in each entry or from the sign-off run that the README n
     so the transistors most likely needed one more period to settle within 1 %, a discrete
     step that the model's smooth start-up terms do not carry. Open: the model_startup row,
     at the corners without mismatch, holds at 3.9 %.
+
+## Skewed corners and the model's supply current
+
+58. **The startup bench stopped at fs, 3.0 V, -40 C** ('timestep too small' in a core npn13G2
+    1.3 us after enable, so the row had no value there). Cause: with a 5 ns step limit the
+    solver stepped across the core's turn-on, where the cold npn's current rises by decades in
+    nanoseconds, and could not recover. Fix: the deck's step limit to 4 ns; the circuit is
+    unchanged. The same case now starts in 13.0 us (`signoff sim crossings/crossings.toml
+    startup --corner fs_cold_low`).
+59. **The headroom bench found no operating point when cold** (ss_bcs, fs at -40 C), and a DC
+    sweep from the op of the enabled core fell into the zero-current state. Cause: the
+    self-biased core has a zero-current solution, and Newton without the start-up path's
+    history lands there. Fix: the bench starts from 0 V with the supplies ramped and drives the
+    comparator's input with a slow triangle; its first version also read mid-supply from the
+    wrong element of the supply's PWL list and sampled the pairs at 0 V, which the vc levels
+    printed beside it showed.
+60. **The model's supply current read 2.0 to 2.7 % high at every point.** Cause: the edge's VDD
+    charge was taken from the trip onward only (2.4 pC a period at tt), but the supply current
+    dips by about 3 uA over the last few hundred ns before each trip, where the comparator's
+    first stage leaves saturation; the held levels at mid-swing never see that dip, so the
+    model counted the spike and not the dip. Fix: each edge's charge counts from vc at
+    mid-swing (1.26 pC a period at tt); the model now reads within 0.74 % of the transistors
+    at -40, 0, 27, 110 and 125 C at tt.
+61. **The model's supply-current intercept IDD0 came out negative at slow** (-8.4e-8 A), and
+    the first high phase output it as the supply current. Fix: the fit keeps IDD0 at zero or
+    above (a fit through the origin where the free fit falls below), and the first high phase
+    draws the enabled current IDDK I0 + IDD0.
