@@ -156,6 +156,22 @@ def test_trim_at_27_and_110():
     assert curve.reading(c110, t) == pytest.approx(110.0, abs=0.01)
 
 
+def test_trim_at_other_points_reads_the_nominal_law():
+    def code(theta):
+        return 64 * curve.period_s(theta) * 32e6
+    t = curve.trim((40.0, code(40.0)), (90.0, code(90.0)))
+    for theta in (0.0, 40.0, 90.0, 125.0):
+        assert curve.reading(code(theta), t) == pytest.approx(theta, abs=0.01)
+
+
+def test_trim_command(capsys):
+    assert curve.main(["trim", "27", "5888", "110", "3155"]) == 0
+    got = dict(ln.split(" = ") for ln in capsys.readouterr().out.splitlines())
+    assert float(got["x_a"]) == 0.0
+    assert float(got["a"]) == pytest.approx(math.log(5888), abs=1e-9)
+    assert float(got["b"]) == pytest.approx(math.log(3155 / 5888) / curve.x_of(110.0), abs=1e-9)
+
+
 def test_trim_points_in_either_order():
     p, q = (27.0, 5423), (110.0, 2897)
     assert curve.trim(p, q) == curve.trim(q, p)

@@ -352,6 +352,15 @@ def cmd_errors(a: argparse.Namespace) -> None:
     print(f"untrim_worst_at_c = {e.untrim_worst_at_c:g}")
 
 
+def cmd_trim(a: argparse.Namespace) -> None:
+    """A and B from two trim points at any two temperatures, and each point's x."""
+    t = trim((a.theta_a, a.code_a), (a.theta_b, a.code_b))
+    print(f"x_a = {x_of(a.theta_a):.6f}")
+    print(f"x_b = {x_of(a.theta_b):.6f}")
+    print(f"a = {t.a:.9f}")
+    print(f"b = {t.b:.9f}")
+
+
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(description="tareperiod's fixed curve and two-point trim")
     sub = ap.add_subparsers(dest="cmd", required=True)
@@ -365,6 +374,13 @@ def main(argv: list[str] | None = None) -> int:
     s.add_argument("--n", type=int, default=N_PERIODS, help="periods counted")
     s.add_argument("--fclk", type=float, default=FCLK)
     s.set_defaults(fn=cmd_errors)
+
+    s = sub.add_parser("trim", help="A and B from two (temperature, 64-period code) points")
+    s.add_argument("theta_a", type=float)
+    s.add_argument("code_a", type=float)
+    s.add_argument("theta_b", type=float)
+    s.add_argument("code_b", type=float)
+    s.set_defaults(fn=cmd_trim)
 
     a = ap.parse_args(argv)
     try:

@@ -54,8 +54,9 @@ def vdd_of(run: Path) -> str:
     return m.group(1)
 
 
-def sweep(run: Path, work: Path) -> list[tuple[float, float]]:
+def sweep(run: Path, work: Path, params: Path | None = None) -> list[tuple[float, float]]:
     """The model's period from -40 to 125 C in 1 C steps, on the run's fitted parameters."""
+    params = params or run / "model.params"
     work.mkdir(parents=True, exist_ok=True)
     vvp = work / "tareperiod_model.vvp"
     r = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(ROOT / "model/tareperiod_model.sv"),
@@ -65,7 +66,7 @@ def sweep(run: Path, work: Path) -> list[tuple[float, float]]:
     temps = work / "temps.txt"
     temps.write_text("".join(f"{t:g}\n" for t in SWEEP))
     out = work / "periods.txt"
-    r = subprocess.run(["vvp", "-n", str(vvp), f"+params={run / 'model.params'}", f"+temps={temps}",
+    r = subprocess.run(["vvp", "-n", str(vvp), f"+params={params}", f"+temps={temps}",
                         f"+out={out}", f"+vdd={vdd_of(run)}"], capture_output=True, text=True, timeout=600)
     if r.returncode != 0 or "FATAL" in r.stdout + r.stderr or not out.is_file():
         raise RecordError(f"the model failed on {run}: {(r.stdout + r.stderr).strip()[-300:]}")
@@ -73,6 +74,31 @@ def sweep(run: Path, work: Path) -> list[tuple[float, float]]:
     if [t for t, _ in rows] != SWEEP:
         raise RecordError(f"{out}: not the sweep asked for")
     return rows
+
+
+def without_drift(run: Path, work: Path) -> Path:
+    """The run's parameters with the source's and the sink's ratio to I0 held at 27 C."""
+    held = {"KSRC1", "KSRC2", "KSNK1", "KSNK2"}
+    lines, seen = [], set()
+    for ln in (run / "model.params").read_text().splitlines():
+        f = ln.split()
+        if f and f[0] in held:
+            seen.add(f[0])
+            ln = f"{f[0]} 0"
+        lines.append(ln)
+    if seen != held:
+        raise RecordError(f"{run / 'model.params'}: no {', '.join(sorted(held - seen))}")
+    work.mkdir(parents=True, exist_ok=True)
+    out = work / "model_nodrift.params"
+    out.write_text("\n".join(lines) + "\n")
+    return out
+
+
+def readings(rows: list[tuple[float, float]]) -> dict[float, float]:
+    """Reading minus temperature, trimmed at 27 and 110 C from the rows' own codes."""
+    d = dict(rows)
+    tr = curve.trim((27.0, curve.code_of(d[27.0])), (110.0, curve.code_of(d[110.0])))
+    return {t: curve.reading(curve.code_of(p), tr) - t for t, p in rows}
 
 
 def cmd_curve(a: argparse.Namespace) -> None:
@@ -94,6 +120,14 @@ def cmd_curve(a: argparse.Namespace) -> None:
         print(f"{name:7s} {d[-40.0] * 1e6:9.4f} {d[27.0] * 1e6:9.4f} {d[125.0] * 1e6:10.4f}  "
               f"{curve.code_of(d[-40.0])}/{curve.code_of(d[27.0])}/{curve.code_of(d[125.0])}"
               f"  {e.trim_err_c:.3f} ({e.trim_worst_at_c:g})  {e.untrim_err_c:.2f}")
+        # the copies' drift against I0 as one term of the trimmed error
+        held = sweep(run, Path(a.out) / name / "nodrift", without_drift(run, Path(a.out) / name))
+        r1, r0 = readings(rows), readings(held)
+        drift = {t: r1[t] - r0[t] for t in r1}
+        w = max((t for t in drift if 0 <= t <= 125), key=lambda t: abs(drift[t]))
+        print(f"{name:7s} copy-ratio drift in the trimmed reading: {drift[-40.0]:+.3f} C at -40 C, "
+              f"{drift[0.0]:+.3f} at 0 C, {drift[125.0]:+.3f} at 125 C, worst over 0 to 125 C "
+              f"{drift[w]:+.3f} at {w:g} C")
 
 
 def cmd_spread(a: argparse.Namespace) -> None:

@@ -148,7 +148,7 @@ from named runs), `make crossings` (docs/crossings.md) and `make slow-ramp-fast`
 - `xschem/`: the leaf cells (`tp_ptat`, `tp_opamp`, `tp_mirror`, `tp_thresh`, `tp_comp`,
   `tp_startup`, `tp_lvl`), each drawn in xschem as its circuit with the reason for every size
   beside its device; the `.sch` and `.sym` files are the sources, and `make netlists` writes
-  their netlists.
+  their netlists (docs/schematics.md).
 - `netlist/`: `tp_core.spice` (with R) and `tareperiod.spice`, hand-written above the leaves.
 - `layout/`: tp_core in Magic Tcl, `tp_core.tcl` placing the npn array with R
   (`tp_core_q.tcl`), the mirror (`tp_core_mir.tcl`) and the opamp (`tp_core_op.tcl`);
