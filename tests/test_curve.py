@@ -172,6 +172,16 @@ def test_trim_command(capsys):
     assert float(got["b"]) == pytest.approx(math.log(3155 / 5888) / curve.x_of(110.0), abs=1e-9)
 
 
+def test_trim_gains_at_and_between_the_points():
+    # at a trim point its own error reads one for one, the other's not at all
+    assert curve.trim_gains(27.0) == pytest.approx((-1.0, 0.0), abs=2e-3)
+    assert curve.trim_gains(110.0) == pytest.approx((0.0, -1.0), abs=2e-3)
+    # beyond 110 C the upper point's error grows about as (125 - 27) / (110 - 27)
+    ga, gb = curve.trim_gains(125.0)
+    assert gb == pytest.approx(-(125 - 27) / (110 - 27), abs=0.03)
+    assert ga == pytest.approx(-1 - gb, abs=0.03)
+
+
 def test_trim_points_in_either_order():
     p, q = (27.0, 5423), (110.0, 2897)
     assert curve.trim(p, q) == curve.trim(q, p)

@@ -361,6 +361,27 @@ def cmd_trim(a: argparse.Namespace) -> None:
     print(f"b = {t.b:.9f}")
 
 
+def trim_gains(theta_c: float, ta: float = TRIM_LO_C, tb: float = TRIM_HI_C,
+               step: float = 0.01) -> tuple[float, float]:
+    """d reading / d error of each trim point's reference temperature, at theta_c: a part held at
+    ta + e while it is taken to be at ta. The nominal law's codes, unrounded."""
+    def code(th: float) -> float:
+        return N_PERIODS * period_s(th) * FCLK
+
+    def read(ea: float, eb: float) -> float:
+        return reading(code(theta_c), trim((ta, code(ta + ea)), (tb, code(tb + eb))))
+
+    r0 = read(0.0, 0.0)
+    return (read(step, 0.0) - r0) / step, (read(0.0, step) - r0) / step
+
+
+def cmd_gains(a: argparse.Namespace) -> None:
+    for th in a.theta:
+        ga, gb = trim_gains(th, a.ta, a.tb)
+        print(f"{th:g} C: {ga:+.3f} x error at {a.ta:g} C, {gb:+.3f} x error at {a.tb:g} C, "
+              f"{math.hypot(ga, gb):.3f} x a code noise alike at both")
+
+
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(description="tareperiod's fixed curve and two-point trim")
     sub = ap.add_subparsers(dest="cmd", required=True)
@@ -381,6 +402,12 @@ def main(argv: list[str] | None = None) -> int:
     s.add_argument("theta_b", type=float)
     s.add_argument("code_b", type=float)
     s.set_defaults(fn=cmd_trim)
+
+    s = sub.add_parser("gains", help="how the trim points' temperature errors reach a reading")
+    s.add_argument("theta", type=float, nargs="+", help="temperatures to read at, C")
+    s.add_argument("--ta", type=float, default=TRIM_LO_C)
+    s.add_argument("--tb", type=float, default=TRIM_HI_C)
+    s.set_defaults(fn=cmd_gains)
 
     a = ap.parse_args(argv)
     try:

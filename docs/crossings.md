@@ -1,9 +1,13 @@
 # Crossings of the corners
 
-The sign-off corners pair process, supply, temperature and passives in one direction. We ran
-each block's shortest bench once more where the ranges cross: slow and cold (the slow corner
-itself), fast and hot at the low supply, and each MOS process against the passives of the other
-end. The corners are defined in `crossings/crossings.toml`.
+The sign-off corners pair process, supply, temperature and passives in one direction. Each
+block's shortest bench runs once more where the ranges cross: slow and cold (the slow corner
+itself), fast and hot at the low supply, each MOS process against the passives of the other
+end, and the skewed MOS corners (sf: slow NMOS and fast PMOS; fs the reverse), hot and cold at
+both supply ends. Hot takes the passives of the fast corner (low R and CT: the highest current
+and the shortest period, against the comparator's delay), cold those of the slow corner (high
+R: the lowest current and the least headroom). The corners are defined in
+`crossings/crossings.toml`.
 
 | Corner | MOS | VDD | Temp | rhigh, cap_cmim | npn | VDD_CORE |
 |---|---|---|---|---|---|---|
@@ -11,34 +15,77 @@ end. The corners are defined in `crossings/crossings.toml`.
 | fast_low | ff | 3.0 V | 125 C | bcs | bcs | 1.08 V |
 | ss_bcs | ss | 3.0 V | -40 C | bcs | wcs | 1.08 V |
 | ff_wcs | ff | 3.6 V | 125 C | wcs | bcs | 1.32 V |
+| sf_hot_low, sf_hot_high | sf | 3.0 V, 3.6 V | 125 C | bcs | bcs | 1.08 V, 1.32 V |
+| sf_cold_low, sf_cold_high | sf | 3.0 V, 3.6 V | -40 C | wcs | wcs | 1.08 V, 1.32 V |
+| fs_hot_low, fs_hot_high | fs | 3.0 V, 3.6 V | 125 C | bcs | bcs | 1.08 V, 1.32 V |
+| fs_cold_low, fs_cold_high | fs | 3.0 V, 3.6 V | -40 C | wcs | wcs | 1.08 V, 1.32 V |
 
 ## Results
 
-Run: `make crossings` (`signoff sim -j 6 crossings/crossings.toml loop switches startup supply
-conv4 --corner slow,fast_low,ss_bcs,ff_wcs --samples 0`) on the sources of commit 16c58b1,
-2026-12-25, 5 min 44 s. The core tp_core is its extraction from the drawn layout; the other
-blocks are schematic. Mismatch samples were left out.
+Run: `make crossings NPROC=4` on the sources of commit 25d3704, 2026-12-25, 32 minutes with
+the model bench and a noise study running beside it on 8 cores. The benches ran with tp_core
+extracted from its drawn layout and the other blocks as schematics, without mismatch samples;
+the headroom bench ran on the schematic core (it probes devices by name). The tables are
+tools/crossings_table.py's output for that run.
 
-| Bench | Figure | slow | fast_low | ss_bcs | ff_wcs | Row limit |
-|---|---|---|---|---|---|---|
-| loop | pm_deg | 83.0 | 74.0 | 73.9 | 81.6 | >= 55 deg |
-| loop | ugf_mhz | 0.52 | 0.87 | 0.73 | 0.65 | - |
-| loop | i0_ua | 0.528 | 2.260 | 0.879 | 1.357 | - |
-| switches | gap_ns | 0.11 | 0.038 | 0.08 | 0.076 | >= 0 ns |
-| startup | t_start_us | 13.22 | 2.74 | 7.31 | 4.31 | <= 20 us |
-| startup | period_us | 6.816 | 0.936 | 3.401 | 1.823 | - |
-| supply | idd_on_ua | 16.1 | 69.0 | 26.6 | 42.8 | <= 60 uA at tt only |
-| supply | idd_off_ua | 0.00006 | 0.0059 | 0.00006 | 0.0074 | <= 1 uA |
-| conv4 | code_err_lsb | 0.496 | 0.231 | 0.672 | 0.287 | <= 1 LSB |
-| conv4 | code | 872 | 120 | 436 | 233 | - |
+| Corner | loop pm_deg | loop dc_gain_db | loop ugf_mhz | loop i0_ua | switches gap_ns | startup t_start_us | startup period_us | supply idd_on_ua | supply idd_off_ua | conv4 code_err_lsb | conv4 code |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| row limit | >= 55 deg | - | - | - | >= 0 ns | <= 20 us | - | <= 60 uA at tt only | <= 1 uA | <= 1 LSB | - |
+| slow | 83.0 | 56.5 | 0.52 | 0.528 | 0.110 | 13.22 | 6.816 | 16.1 | 6.2e-05 | 0.496 | 872 |
+| fast_low | 74.0 | 47.6 | 0.87 | 2.260 | 0.038 | 2.74 | 0.936 | 69.0 | 0.0059 | 0.231 | 120 |
+| ss_bcs | 73.9 | 55.2 | 0.73 | 0.879 | 0.080 | 7.31 | 3.401 | 26.6 | 6.2e-05 | 0.672 | 436 |
+| ff_wcs | 81.6 | 49.8 | 0.65 | 1.357 | 0.076 | 4.31 | 1.822 | 42.8 | 0.0074 | 0.287 | 233 |
+| sf_hot_low | 74.5 | 43.6 | 0.83 | 2.260 | 0.052 | 2.60 | 0.937 | 68.6 | 0.0022 | 0.959 | 119 |
+| sf_hot_high | 75.4 | 43.3 | 0.78 | 2.260 | 0.054 | 1.93 | 0.938 | 69.7 | 0.0027 | 0.028 | 120 |
+| sf_cold_low | 81.8 | 56.6 | 0.57 | 0.528 | 0.090 | 12.89 | 6.816 | 16.3 | 6e-05 | 0.553 | 873 |
+| sf_cold_high | 82.1 | 56.1 | 0.55 | 0.528 | 0.080 | 11.98 | 6.817 | 17.0 | 7.1e-05 | 0.405 | 873 |
+| fs_hot_low | 75.1 | 48.7 | 0.83 | 2.260 | 0.026 | 2.83 | 0.918 | 68.6 | 0.0023 | 0.524 | 117 |
+| fs_hot_high | 74.6 | 48.8 | 0.84 | 2.260 | 0.028 | 2.07 | 0.920 | 69.8 | 0.0029 | 0.270 | 118 |
+| fs_cold_low | 82.8 | 56.2 | 0.54 | 0.528 | 0.090 | 13.01 | 6.810 | 16.3 | 6e-05 | 0.275 | 872 |
+| fs_cold_high | 82.7 | 53.7 | 0.54 | 0.528 | 0.080 | 12.39 | 6.810 | 17.0 | 6.1e-05 | 0.281 | 872 |
 
-Every block works at every crossing, and every row whose conditions the crossing meets holds.
-`make crossings` still exits 1: signoff marks the supply row missed at fast_low, where the
-enabled supply current is 69.0 uA against the 60 uA of a row whose limit applies at 3.3 V,
-27 C and the typical corner only. The sensor's current follows I0, which is 2.26 uA at 125 C
-on bcs resistors. With the schematic core (commit ff34a17) the same crossing gave 70.4 uA, and
-the fast sign-off corner (ff, 3.6 V, 125 C) 71.6 uA. No block needed mending, so no crossing
-was added as a row.
+Every deck gives a value at every crossing, and every row whose conditions a crossing meets
+holds there. The startup deck first stopped at fs_cold_low ('timestep too small' in a core
+npn13G2 1.3 us after enable); its step limit is now 4 ns (failure 58), and the case starts in
+13.0 us. The thinnest figures are the conversion's 0.959 LSB at sf_hot_low and the switches'
+0.026 ns at fs_hot_low: the 4-period count at 125 C is about 120 clocks, where the clock's
+phase against the oscillator alone moves the code by up to one LSB, and the fs corner's slow
+PMOS turn-on narrows the sink pair's break-before-make. `make crossings` exits 1 with the supply
+row marked missed at the hot crossings: the enabled supply current is 68.6 to 69.8 uA there,
+against the 60 uA of a row whose limit holds at 3.3 V, 27 C and the typical corner only (the
+datasheet gives the current at every corner and temperature).
+
+## Headroom of the input pairs
+
+PSP's Vds - Vdsat of the opamp's input pair (xop.xm1, xm2) in the running core, and of the
+comparator's (xcmp.xmp1, xmp2) 10 mV before each trip, with vc replaced by a slow triangle
+(benches/headroom.sp), the lesser of each pair:
+
+| Corner | opamp pair, mV | comparator pair at vh, mV | comparator pair at vl, mV |
+|---|---|---|---|
+| tt | 429 | 1134 | 476 |
+| fast | 120 | 763 | 227 |
+| slow | 619 | 1378 | 634 |
+| fast_low | 120 | 763 | 227 |
+| ss_bcs | 601 | 1390 | 638 |
+| ff_wcs | 154 | 748 | 230 |
+| sf_hot_low | 65 | 693 | 159 |
+| sf_hot_high | 65 | 693 | 159 |
+| sf_cold_low | 567 | 1317 | 574 |
+| sf_cold_high | 567 | 1317 | 574 |
+| fs_hot_low | 167 | 820 | 284 |
+| fs_hot_high | 167 | 820 | 284 |
+| fs_cold_low | 667 | 1442 | 699 |
+| fs_cold_high | 667 | 1442 | 699 |
+
+Every pair stays in saturation at every crossing. The opamp's pair has the least room hot: its
+source sits a PMOS Vgs above Vbe, which is about 0.54 V at 125 C, and its drains at the NMOS
+mirror's Vgs, so at sf (slow NMOS, high Vgs; fast PMOS, low Vgs) 65 mV are left, about 2 UT.
+That is where the loop's DC gain is lowest, 43.3 to 43.6 dB, and the phase margin is still
+74.5 deg. No row fails there, so the opamp is left as it is. At that gain its input error
+moves with process and temperature, which a model fitted at each corner takes in; the model
+bench runs at tt, slow and fast only, not at sf. The comparator's pair has the least room at
+vl, hot: 159 mV at sf.
 
 ## The 1 ms supply ramp at fast
 
