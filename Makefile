@@ -13,14 +13,9 @@ KLAYOUT_PY  ?= $(or $(PYTHON_EXE),python3)
 MAGIC       := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT      := $(wildcard layout/*.tcl layout/*.py)
 
-.PHONY: all schematics netlists layout layout-png rule-margins cosim logic flow gates datasheet kat run test signoff pending crossings slow-ramp-fast model-curve model-spread clean
+.PHONY: all netlists layout layout-png rule-margins cosim logic flow gates datasheet kat run test signoff pending crossings slow-ramp-fast noise-transient model-curve model-spread clean
 
 all: netlists layout cosim
-
-# The schematics are generated from their device tables and committed; tests/test_schematics.py
-# checks that the committed ones are what the tables give.
-schematics:
-	$(PYTHON) tools/schgen.py $(CELLS:%=xschem/src/%.py)
 
 netlists: $(NETLISTS)
 
@@ -102,16 +97,31 @@ test: netlists layout cosim kat
 	$(MAKE) -s pending; test $$core -eq 0 && exit $$rc || exit $$core
 
 # Crossings of the ranges, once outside CI: each block's shortest bench at the slow corner and at
-# the three crossing corners of crossings/crossings.toml.
+# the crossing corners of crossings/crossings.toml, then the input pairs' headroom on the
+# schematic (it probes devices by name). The supply row is judged at tt only, so the first run
+# reports it missed at the hot crossings; both runs go on.
 CROSS_BENCHES := loop switches startup supply conv4
-CROSS_CORNERS := slow,fast_low,ss_bcs,ff_wcs
+CROSS_SKEWED  := sf_hot_low,sf_hot_high,sf_cold_low,sf_cold_high,fs_hot_low,fs_hot_high,fs_cold_low,fs_cold_high
+CROSS_CORNERS := slow,fast_low,ss_bcs,ff_wcs,$(CROSS_SKEWED)
 
 crossings: netlists layout cosim
-	signoff sim -j $(NPROC) crossings/crossings.toml $(CROSS_BENCHES) --corner $(CROSS_CORNERS) --samples 0 --out build/crossings
+	signoff sim -j $(NPROC) crossings/crossings.toml $(CROSS_BENCHES) --corner $(CROSS_CORNERS) --samples 0 --out build/crossings; \
+	signoff sim -j $(NPROC) crossings/crossings.toml headroom --schematic --corner tt,fast,$(CROSS_CORNERS) --samples 0 --out build/crossings_headroom; \
+	$(PYTHON) tools/crossings_table.py --crossings build/crossings/spec --headroom build/crossings_headroom/spec \
+	  --corners $(CROSS_CORNERS) --headroom-corners tt,fast,$(CROSS_CORNERS)
 
 # The 1 ms supply ramp at the fast corner, outside CI: 13 to 19 minutes of oscillation.
 slow-ramp-fast: netlists layout cosim
 	signoff sim signoff/tareperiod.toml ramp_slow --corner fast --samples 0 --out build/slow_ramp_fast
+
+# The resolution estimate against a seeded noise transient at tt, outside CI: the noise bench, then
+# NOISE_RUNS conversions with noise shaped to its spectra, each its own window of one record.
+NOISE_RUNS ?= 30
+NOISE_OUT  ?= build/noise_transient
+
+noise-transient: netlists layout
+	signoff sim signoff/tareperiod.toml noise --corner tt --samples 0 --out $(NOISE_OUT)/estimate
+	$(PYTHON) tools/noise_tran.py --noise $(NOISE_OUT)/estimate/spec/noise/tt --out $(NOISE_OUT) --runs $(NOISE_RUNS) --seed 1
 
 # Long records on the model, outside CI: the transfer curve from -40 to 125 C at each corner,
 # and the model bench over mismatch samples at tt.
@@ -137,6 +147,9 @@ datasheet:
 	$(PYTHON) tools/datasheet_table.py --run "$(RUN_TABLE)" --into docs/datasheet.md \
 	  --pair signoff/tareperiod.toml $(SIGNOFF)/tareperiod/spec/values.csv \
 	  --pair signoff/tp_core.toml $(SIGNOFF)/tp_core/spec/values.csv
+	$(PYTHON) tools/datasheet_supply.py --run "$(RUN_TABLE)" --into docs/datasheet.md \
+	  $(foreach c,tt slow fast,--model $(c)=$(SIGNOFF)/tareperiod/spec/model/$(c)/command.log \
+	  --noise $(c)=$(SIGNOFF)/tareperiod/spec/noise/$(c))
 
 clean:
 	rm -rf build

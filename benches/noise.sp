@@ -79,6 +79,16 @@ reset
 noise v(xcmp.a, xcmp.b) vin dec 20 1 1g
 setplot noise9
 wrdata noise_cmp.txt inoise_spectrum onoise_spectrum
+* the thresholds' difference, correlated parts and all
+reset
+noise v(vh, vl) vin dec 20 1 1g
+setplot noise11
+wrdata noise_vd.txt onoise_spectrum
+* the source and sink currents' sum (i(Vid) is the sink's, negative): the mean that sets the period
+reset
+noise v(nis, nid) vin dec 20 1 1g
+setplot noise13
+wrdata noise_isum.txt onoise_spectrum
 * each analysis solves its own operating point: the core's current after the last noise run and
 * after the ac run tells the post that they found the running sensor
 let i0_noise_ua = -1e6 * @n.xcore.xr1.nr1[ibody]

@@ -300,3 +300,85 @@ These were met while tp_core was drawn, extracted and put back into the benches.
        0.25 to 0.32 pF on pc; loop_core lumps 0.90 pF and 0.36 pF with the wiring.
      - row loop_core_phase_margin in signoff/tp_core.toml
      - met: 70.9 deg worst (fast)
+
+Findings on the finished specification
+---------------------------------------
+
+These were shown on the extracted core by simulation at settings that CI does not run (skewed
+corners, other temperatures, waveforms), or by reading where marked.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 3 22 22 18 12
+
+   * - Id
+     - Sev
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+     - Status
+   * - DR-25
+     - A
+     - The PTAT copies outside tp_core are 2 um schematic units against the core's 1 um
+       drawn halves: they run 3.9 % (tt) to 5.7 % (slow) low, and their ratio to I0 drifts
+       from 0.945 at -40 C to 0.975 at 125 C, the largest single term of the trimmed error.
+     - Each copy to be drawn as the core's own unit when its block is drawn. Until then the
+       drift is printed as a term of the trimmed error and listed in the datasheet.
+     - make model-curve (the reading with the ratio held at 27 C beside the fitted one)
+     - open: -0.21 C at 0 C and -0.68 C at -40 C at tt (make model-curve, sources of commit
+       769549c); the copies are not drawn yet
+   * - DR-26
+     - B
+     - The skewed MOS corners were never simulated, and the startup deck stopped at fs,
+       3.0 V, -40 C with 'timestep too small' in a core npn; the opamp's input pair has
+       little Vds at fast.
+     - sf and fs, hot and cold, at both supply ends in the crossings; the startup deck's step
+       limit 4 ns; a headroom bench prints each input pair's Vds - Vdsat.
+     - make crossings; docs/crossings.md
+     - met: every deck gives a value at the eight skewed crossings and every row holds there
+       (make crossings, sources of commit 25d3704); the opamp's pair keeps 65 mV at sf hot,
+       where the loop gain is 43.3 dB and the phase margin 74.5 deg
+   * - DR-27
+     - B
+     - The resolution estimate integrated the comparator's noise and S_vh + S_vl through a
+       kernel that peaks at 0 Hz, so flicker counted where it cancels.
+     - The kernel derived from the sum of the half-periods; vh - vl from a .noise of the
+       difference.
+     - tests/test_noise_est.py known-answer tests; make noise-transient (docs/resolution.md)
+     - met for the estimate: res_c 0.087 / 0.081 / 0.125 C at tt / slow / fast, from 0.121 /
+       0.108 / 0.166 C; the stretch row stays missed at fast, where the count alone gives
+       0.089 C (signoff/pending)
+   * - DR-28
+     - B
+     - The datasheet gave the supply current at 27 C only and left out the edges' charge, the
+       clock's accuracy, the trim's error budget, the trim at other temperatures, the copies'
+       drift and CT's share of the untrimmed spread (read).
+     - Each added, the figures generated from named runs.
+     - the datasheet's supply and CT tables (tools/datasheet_supply.py); tools/curve.py trim
+       and gains
+     - met (read)
+   * - DR-29
+     - C
+     - The model's Vbe law had XIS 3.89 and EA 0.985 eV against the kit's 2.30 and 1.056;
+       its supply current was negative in the first high phase at slow and 2.0 to 2.7 % high
+       everywhere; vdd was checked against 2.9 to 3.7 V; no comparison at 0 or 110 C.
+     - The law is called a curve fit with the kit's values beside it (held at the kit's XIS
+       it leaves 0.15 % of Vsw, half the period's budget); the edge charge counted from
+       mid-swing, IDD0 non-negative; vdd 3.0 to 3.6 V; 0 and 110 C compared.
+     - rows model_supply and model_mid_temps; tests/test_model_sv.py
+     - met: model_supply 0.56 to 0.99 %, model_mid_temps 0.044 to 0.066 % (make
+       model-curve, sources of commit 769549c)
+   * - DR-30
+     - B
+     - tp_core's layout has no dummies on the opamp's NMOS mirror, no dummy npn rows, no
+       no-fill over its matched structures and single-cut vias in Q1's path.
+     - Dummies, no-fill shapes, dummy npn rows and 2x2 vias when the layout is next drawn.
+     - DRC, LVS, the layout's printed margins
+     - open: the layout is unchanged
+   * - DR-31
+     - C
+     - The xschem leaves were device lists written by a generator, not schematics (read).
+     - Each leaf drawn by hand as its circuit; the generator and its tables retired.
+     - plain diff of each leaf's netlist against the generated one, and netgen
+       (docs/schematics.md)
+     - met: one header line differs in each of the seven; netgen matches all seven

@@ -4,7 +4,9 @@ from __future__ import annotations
 
 import math
 import sys
+from dataclasses import dataclass
 from pathlib import Path
+from typing import Callable
 
 sys.path.insert(0, str(Path(__file__).parent))
 
@@ -61,22 +63,54 @@ def integrate_log(fn, fa: float, fb: float, per_decade: int = 200) -> float:
     return sum(0.5 * (ys[k] + ys[k + 1]) * (xs[k + 1] - xs[k]) for k in range(n))
 
 
-def crossing_variance(s_of_f, t: float, n: int, f_top: float) -> float:
-    """Integral of S(f) (sin(pi f n t)/sin(pi f t))^2 df from 1 Hz to f_top: on a logarithmic
-    grid inside the kernel's main lobe (below 1/(4 n t), where flicker lives), densely up to
-    20/t, where the kernel's peaks stand apart, and with the kernel's mean n above."""
+def crossing_sums(f: float, t: float, n: int) -> tuple[float, float]:
+    """u = P_top + P_bottom and v = P_top - P_bottom, the amplitudes of the crossings' kernels.
+
+    The count runs from a bottom crossing (a rise of up) over 2n half-periods, a crossing every
+    t/2, tops and bottoms in turn. A half-period lasts (level it ends at - level it starts at) / s,
+    so trip points moved by x_j move the n-period time by sum_j sigma_j w_j x_j / s: sigma_j +1 at
+    a top and -1 at a bottom; w_j 2 inside, as a crossing ends one half-period and starts the
+    next, and 1 at the two ends. Referred to the count's middle, with theta = pi f t:
+        P_top    = sum over the n tops of 2 e^(i 2 pi f t_j)         = 2 sin(n theta) / sin(theta) = D
+        P_bottom = sum over the n + 1 bottoms of w_j e^(i 2 pi f t_j) = D cos(theta)
+        u = D (1 + cos theta) = 2 sin(n theta) / tan(theta / 2), 4n at 0 Hz
+        v = D (1 - cos theta) = 2 sin(n theta) tan(theta / 2), zero at 0 Hz and as f^2 near it.
+    A noise that shifts both trip points alike (the comparator's, the thresholds' common part)
+    enters as sigma_j x, through v^2; one that widens the swing (half the thresholds'
+    difference) enters every crossing alike, through u^2. Counting 2n crossings at weight 2, an
+    end twice and the other not, would leave v^2 = 4 sin^2(n theta) / cos^2(theta / 2), f^2 near
+    0 Hz: a drifting offset's slope would count.
+    """
+    th = math.pi * f * t
+    sn = math.sin(th)
+    d = 2.0 * n * math.cos(n * th) / math.cos(th) if abs(sn) < 1e-12 else 2.0 * math.sin(n * th) / sn
+    c = math.cos(th)
+    return d * (1.0 + c), d * (1.0 - c)
+
+
+def crossing_variance(spectra, t: float, n: int, f_top: float) -> float:
+    """s^2 times the variance of the n-period time from noise at the crossings: the integral of
+    S_p u^2 + S_q v^2 + 2 S_pq u v from 1 Hz to f_top. spectra(f) gives (S_p, S_q, S_pq): the
+    PSD of the part p that enters every crossing alike, of the part q that enters with the sign
+    of the ramp (sigma_j), and the real part of their cross-spectrum. On a logarithmic grid inside
+    the kernels' first lobe (below 1/(4 n t), where flicker lives), densely up to 20/t, where
+    the lobes stand apart, and above that with the kernels' means 8n - 2 (u^2, v^2) and 2 (u v),
+    the sums of the squared weights."""
     f_lobe, f_split = min(0.25 / (n * t), f_top), min(20.0 / t, f_top)
 
-    def kernel(f: float) -> float:
-        d = math.sin(math.pi * f * t)
-        if abs(d) < 1e-12:
-            return float(n * n)
-        return (math.sin(math.pi * f * n * t) / d) ** 2
+    def density(f: float) -> float:
+        sp, sq, spq = spectra(f)
+        u, v = crossing_sums(f, t, n)
+        return sp * u * u + sq * v * v + 2.0 * spq * u * v
 
-    lobe = integrate_log(lambda f: s_of_f(f) * kernel(f), 1.0, f_lobe) if f_lobe > 1.0 else 0.0
-    mid = integrate(lambda f: s_of_f(f) * kernel(f), f_lobe, f_split, int(40 * n * (f_split - f_lobe) * t) + 10)
-    high = integrate_log(lambda f: s_of_f(f) * n, f_split, f_top) if f_top > f_split else 0.0
-    return lobe + mid + high
+    def high(f: float) -> float:
+        sp, sq, spq = spectra(f)
+        return (8 * n - 2) * (sp + sq) + 4.0 * spq
+
+    lobe = integrate_log(density, 1.0, f_lobe) if f_lobe > 1.0 else 0.0
+    mid = integrate(density, f_lobe, f_split, int(40 * n * (f_split - f_lobe) * t) + 10)
+    above = integrate_log(high, f_split, f_top) if f_top > f_split else 0.0
+    return lobe + mid + above
 
 
 def current_variance(s_of_f, tau: float, f_top: float) -> float:
@@ -123,62 +157,113 @@ def period_and_slope(v: dict[str, float]) -> tuple[float, float, float, float]:
     return ct, i0, t, slope
 
 
+@dataclass
+class Spectra:
+    """The noise bench's spectra as functions of f (one-sided PSDs), and its operating point."""
+    t: float
+    i0: float
+    ramp: float
+    slope: float
+    f_top: float
+    vh: Callable[[float], float]
+    vl: Callable[[float], float]
+    vd: Callable[[float], float]
+    cmp: Callable[[float], float]
+    isrc: Callable[[float], float]
+    isnk: Callable[[float], float]
+    isum: Callable[[float], float]
+    h2: Callable[[float], float]
+
+
+def load(d: Path) -> Spectra:
+    """What benches/noise.sp wrote in the run folder d."""
+    v = period.log_values(d, ["vswing_v", "i0_src_ua", "i0_core_ua", "ct_pf", "vsw_minus_v",
+                              "i0_minus_ua", "vsw_plus_v", "i0_plus_ua", "i0_noise_ua", "i0_ac_ua"])
+    ct, i0, t, slope = period_and_slope(v)
+    tops = []
+
+    def psd(name: str, col: str = "onoise_spectrum") -> Callable[[float], float]:
+        f, y = spectrum(d / name, col)
+        tops.append(f[-1])
+        return lambda x: loglog(f, y, x)
+
+    g = period.read_wrdata(d / "gain_cmp.txt", scale="frequency")
+    fg, gab = g.t, g["gab"]
+    g0 = gab[0]
+    if g0 <= 0:
+        raise WaveformError("the comparator's first stage has no gain at its trip point")
+    if max(gab) > 2.0 * g0:
+        raise WaveformError("the comparator's first-stage gain rises with frequency: it is not at a linear "
+                            "operating point, so its noise cannot be referred to its input")
+    vh, vl, vd = psd("noise_vh.txt"), psd("noise_vl.txt"), psd("noise_vd.txt")
+    isrc, isnk, isum = psd("noise_isrc.txt"), psd("noise_isnk.txt"), psd("noise_isum.txt")
+    s_cmp_out = psd("noise_cmp.txt")
+    return Spectra(t=t, i0=i0, ramp=i0 / ct, slope=slope, f_top=min(tops), vh=vh, vl=vl, vd=vd,
+                   # input-referred: the first stage's output noise over its DC gain
+                   cmp=lambda x: s_cmp_out(x) / g0 ** 2,
+                   isrc=isrc, isnk=isnk, isum=isum,
+                   # the comparator's own roll-off, normalised
+                   h2=lambda x: min(1.0, (loglog(fg, gab, x) / g0) ** 2))
+
+
+def variances(sp: Spectra, f_top: float, n: int = N_PERIODS) -> dict[str, float]:
+    """Variances of the n-period time, s^2, from each source, integrated from 1 Hz to f_top."""
+    t, nt = sp.t, n * sp.t
+
+    def thresholds(f: float) -> tuple[float, float, float]:
+        h = sp.h2(f)
+        sh, sl, sd = sp.vh(f) * h, sp.vl(f) * h, sp.vd(f) * h
+        sc = max(0.0, (2.0 * (sh + sl) - sd) / 4.0)  # S_vh + S_vl = 2 S_c + S_d / 2
+        # p = d / 2, q = c; Re S_dc = (S_vh - S_vl) / 2, whatever the phase of S_hl
+        return sd / 4.0, sc, (sh - sl) / 4.0
+
+    def mean_current(f: float) -> float:  # S of (i_src + i_snk) / 2
+        return sp.isum(f) / 4.0
+
+    def half_difference(f: float) -> tuple[float, float, float]:  # (i_src - i_snk) / 2, integrated
+        s_delta = max(0.0, 0.5 * (sp.isrc(f) + sp.isnk(f)) - mean_current(f))
+        return 0.0, s_delta / (2.0 * math.pi * f) ** 2, 0.0
+
+    return {
+        "vth": crossing_variance(thresholds, t, n, f_top) / sp.ramp ** 2,
+        "cmp": crossing_variance(lambda f: (0.0, sp.cmp(f), 0.0), t, n, f_top) / sp.ramp ** 2,
+        "i": ((nt / sp.i0) ** 2 * current_variance(mean_current, nt, f_top)
+              + crossing_variance(half_difference, t, n, f_top) / sp.i0 ** 2),
+    }
+
+
 def main() -> int:
     """Resolution of one 64-period conversion, 3 sigma in C, from what benches/noise.sp wrote.
 
-    Crossing noise (vh, vl and the comparator's input-referred noise, each through the
-    comparator's bandwidth) moves every later edge, so over N periods of ramp slope s it adds
-    (4 / s^2) * integral S(f) (sin(pi f N T) / sin(pi f T))^2 df. The current's noise enters as
-    the error of the mean current, (N T / I0)^2 * integral S_i(f) sinc^2(pi f N T) df. The count
-    adds Tclk / sqrt(6). T = 2 CT Vsw / I0 leaves out the comparator's delays, so it reads some
-    4 % short. All of it is an estimate from .noise at operating points, integrated from 1 Hz.
+    A trip point moved by x at a crossing ends one half-period and starts the next
+    (crossing_sums). Over N periods of ramp slope s, the comparator's input-referred noise, the
+    same source of the same sign at both thresholds, adds integral S_cmp v^2 df / s^2, whose
+    kernel is zero at 0 Hz: its flicker and offset cancel. Of the thresholds, d = vh - vl enters
+    every crossing alike, through u^2 / 4 (4 N^2 at 0 Hz: each period 2 d / s longer), their
+    common part c through v^2, with a cross term from S_vh - S_vl; all through the comparator's
+    roll-off. The currents enter as the error of their mean over N T, (N T / I0)^2 * integral
+    S_m sinc^2(pi f N T) df with S_m the PSD of (i_src + i_snk) / 2, and their half difference,
+    which turns with the ramp, through v^2 / (2 pi f)^2 / I0^2. The count adds Tclk / sqrt(6).
+    T = 2 CT Vsw / I0 leaves out the comparator's delays, so it reads 3.6 % short at tt. All of
+    it is an estimate from .noise at operating points, integrated from 1 Hz; make
+    noise-transient checks it (docs/resolution.md).
     """
     try:
-        d = period.run_dir()
-        v = period.log_values(d, ["vswing_v", "i0_src_ua", "i0_core_ua", "ct_pf", "vsw_minus_v",
-                                  "i0_minus_ua", "vsw_plus_v", "i0_plus_ua", "i0_noise_ua", "i0_ac_ua"])
-        ct, i0, t, slope = period_and_slope(v)
-        ramp = i0 / ct
+        sp = load(period.run_dir())
+        var = variances(sp, sp.f_top)
+        nt = N_PERIODS * sp.t
 
-        fh, svh = spectrum(d / "noise_vh.txt", "onoise_spectrum")
-        _, svl = spectrum(d / "noise_vl.txt", "onoise_spectrum")
-        fi, sis = spectrum(d / "noise_isrc.txt", "onoise_spectrum")
-        _, sid = spectrum(d / "noise_isnk.txt", "onoise_spectrum")
-        fc, scmp = spectrum(d / "noise_cmp.txt", "onoise_spectrum")
-        g = period.read_wrdata(d / "gain_cmp.txt", scale="frequency")
-        fg, gab = g.t, g["gab"]
-        g0 = gab[0]
-        if g0 <= 0:
-            raise WaveformError("the comparator's first stage has no gain at its trip point")
+        def in_c(x: float) -> float:
+            return SIGMAS * math.sqrt(x) / nt / abs(sp.slope)
 
-        if max(gab) > 2.0 * g0:
-            raise WaveformError("the comparator's first-stage gain rises with frequency: it is not at a linear "
-                                "operating point, so its noise cannot be referred to its input")
-
-        def h2(f: float) -> float:  # the comparator's own roll-off, normalised
-            return min(1.0, (loglog(fg, gab, f) / g0) ** 2)
-
-        f_top = min(fh[-1], fc[-1], fi[-1])
-        n, nt = N_PERIODS, N_PERIODS * t
-        var_vth = 4.0 / ramp ** 2 * crossing_variance(
-            lambda f: (loglog(fh, svh, f) + loglog(fh, svl, f)) * h2(f), t, n, f_top)
-        # the comparator's input-referred noise: its first stage's output noise over its gain
-        var_cmp = 4.0 / ramp ** 2 * crossing_variance(
-            lambda f: 2.0 * loglog(fc, scmp, f) / g0 ** 2, t, n, f_top)
-        var_i = (nt / i0) ** 2 * current_variance(
-            lambda f: 0.5 * (loglog(fi, sis, f) + loglog(fi, sid, f)), nt, f_top)
-
-        def in_c(var: float) -> float:
-            return SIGMAS * math.sqrt(var) / nt / abs(slope)
-
-        noise_c = in_c(var_vth + var_cmp + var_i)
-        quant_c = SIGMAS * TCLK / math.sqrt(6.0) / (nt * abs(slope))
+        noise_c = in_c(sum(var.values()))
+        quant_c = SIGMAS * TCLK / math.sqrt(6.0) / (nt * abs(sp.slope))
         print("note: every figure below is an estimate from .noise at operating points, not a noise transient")
-        print(f"period_us = {t * 1e6:.5f}")
-        print(f"slope_pct_per_c = {slope * 100:.5f}")
-        print(f"noise_vth_c = {in_c(var_vth):.5f}")
-        print(f"noise_cmp_c = {in_c(var_cmp):.5f}")
-        print(f"noise_i_c = {in_c(var_i):.5f}")
+        print(f"period_us = {sp.t * 1e6:.5f}")
+        print(f"slope_pct_per_c = {sp.slope * 100:.5f}")
+        print(f"noise_vth_c = {in_c(var['vth']):.5f}")
+        print(f"noise_cmp_c = {in_c(var['cmp']):.5f}")
+        print(f"noise_i_c = {in_c(var['i']):.5f}")
         print(f"noise_c = {noise_c:.5f}")
         print(f"quant_c = {quant_c:.5f}")
         print(f"res_c = {math.hypot(noise_c, quant_c):.5f}")
