@@ -75,7 +75,8 @@ def table(model: dict[str, Path], noise: dict[str, Path], run: str) -> tuple[str
         slope = need(n[c], "slope_pct_per_c", w) / 100.0
         share = math.log(ct / ct_tt) / slope
         spread = need(m[c], "untrim_err_c", f"model bench at {c}")
-        lines.append(f"| {c} | {ct:.4f} | {share:+.1f} | {spread:.2f} |")
+        part = f"{share:+.1f}" if abs(share) >= 0.05 else "0"
+        lines.append(f"| {c} | {ct:.4f} | {part} | {spread:.2f} |")
     return supply, "\n".join(lines) + "\n"
 
 

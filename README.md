@@ -9,8 +9,9 @@ control tp_ctrl counts a 32 MHz clock over 4 or 64 periods and gives the code fo
 thermal warning and shutdown. The regulator enables the sensor for one conversion and powers it
 down again.
 
-Every analog block is on transistors as an xschem leaf cell, and the conversion control is
-SystemVerilog, routed through the kit's stock OpenROAD flow on its 1.2 V cells. tp_core, the
+Every analog block is on transistors, drawn in xschem as its circuit (docs/schematics.md), and
+the conversion control is SystemVerilog, routed through the kit's stock OpenROAD flow on its
+1.2 V cells. tp_core, the
 PTAT generator with its opamp, its 5:1 mirror and its resistor, is drawn in Magic
 (docs/layout.md), passes signoff's DRC and LVS, and every bench simulates its extraction; the
 other blocks are still schematic. A real-number SystemVerilog model (docs/model.md), fitted at
@@ -37,13 +38,15 @@ in `signoff/pending`, which CI prints.
 ## Results
 
 From `.ci/run` (which calls `make test`, and so `signoff run` on `signoff/tp_core.toml` and on
-`signoff/tareperiod.toml`) on a clean clone of commit 0166086 with an empty HOME, 2026-12-25,
-on 8 cores. tp_core ended SIGNOFF PASS and tareperiod SIGNOFF OPEN: its spec check passed all 27
+`signoff/tareperiod.toml`) on a clean clone of commit 3b702a3 with an empty HOME, 2026-12-25,
+on 8 cores. tp_core ended SIGNOFF PASS and tareperiod SIGNOFF OPEN: its spec check passed all 28
 items (the stretch rows gate nothing), and the only failing item was the listed-miss fault
-on the pending list. CI took 30 min 38 s;
-tareperiod's spec check took 19 min 6 s and its faults 11 min 3 s; the longest ngspice run in
-the spec check was ramp_slow at tt, 5 min 14 s, and the longest single bench run the model
-bench at tt under the fault ct_mos_gate, 6 min 0 s. Corners:
+on the pending list. CI took 55 min 36 s, with two transient-noise runs of `make
+noise-transient` sharing the 8 cores; tareperiod's spec check took 38 min 24 s and its faults
+16 min 40 s. Against the clean-clone run before it (commit 0166086), the figures moved only
+where a repair reaches them: the resolution estimate (its crossing kernel), the model's supply
+current (its edge charge) and the new row model_mid_temps; the startup deck's step limit, now
+4 ns, left its figures as they were. Corners:
 tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, wcs), fast (ff, 3.6 V, 125 C, bcs). Mismatch rows use
 fixed seeds and give the worst sample. Rows marked stretch gate nothing; rows marked project
 are the project's own.
@@ -86,11 +89,12 @@ the flow's static timing at the kit's slow and fast Liberty corners and its rout
 | trimmed_error | model.trim_err_c | <= 2 C | 0.284 | 0.305 | 0.335 | model | met |
 | model_vs_transistors | model.model_err_pct | <= 0.3 % | 0.073 | 0.048 | 0.115 | model against extracted core | met |
 | model_startup (project) | model.model_start_err_pct | <= 10 % | 2.27 | 0.46 | 3.94 | model against extracted core | met |
-| model_supply (project) | model.model_idd_err_pct | <= 5 % | 2.32 | 2.03 | 2.67 | model against extracted core | met |
+| model_mid_temps (project, 0 and 110 C) | model.model_err_mid_pct | <= 0.3 % | 0.044 | 0.061 | 0.066 | model against extracted core | met |
+| model_supply (project) | model.model_idd_err_pct | <= 5 % | 0.74 | 0.56 | 0.99 | model against extracted core | met |
 | flow_setup_slack | flow.setup_slack_ns | >= 0 ns | 4.63 (worst of the flow's slow and fast, 5 % derate) | - | - | routed layout | met |
 | flow_hold_slack | flow.hold_slack_ns | >= 0 ns | 0.105 (worst of slow and fast, 5 % derate) | - | - | routed layout | met |
 | flow_violations | flow.violations | 0 | 0 | - | - | routed layout | met |
-| resolution (stretch, estimate) | noise.res_c | <= 0.1 C | 0.121 | 0.108 | 0.166 | extracted core | missed; three attempts recorded |
+| resolution (stretch, estimate) | noise.res_c | <= 0.1 C | 0.087 | 0.081 | 0.125 | extracted core | missed at fast; three attempts recorded |
 | startup_time_stretch (stretch) | startup.t_start_us | <= 5 us | 5.36 | 13.22 | 2.09 | extracted core | missed at tt and slow; three attempts recorded |
 | untrimmed_spread (stretch, reported) | model.untrim_err_c | none | 0.43 | 42.6 | 52.0 | model | reported |
 
@@ -109,8 +113,9 @@ cases in logic_bench. The fault no_startup
 (tp_startup removed) is a listed miss: tp_opamp's start-up clamp starts the core without the
 injector.
 
-The 1 ms supply ramp at fast runs outside CI by `make slow-ramp-fast`, and the crossing corners
-by `make crossings` (docs/crossings.md, on the schematic core). Design targets tighter than the
+The 1 ms supply ramp at fast runs outside CI by `make slow-ramp-fast`, the crossing corners,
+the skewed sf and fs among them, by `make crossings` (docs/crossings.md), and the resolution
+estimate's transient check by `make noise-transient` (docs/resolution.md). Design targets tighter than the
 rows, such as sigma(I0)/I0 of 1.29 % at tt against 2 %, are in docs/targets.md, and the review
 record is doc/design_review.rst.
 
@@ -141,7 +146,8 @@ says so.
 Outside CI: `make flow` (tp_ctrl through the flow, its slack and the bench on its netlist),
 `make model-curve` and `make model-spread` (the model's transfer curve at each corner, and the
 trim over mismatch samples; docs/model.md), `make datasheet` (the datasheet's plots and table
-from named runs), `make crossings` (docs/crossings.md) and `make slow-ramp-fast`.
+from named runs), `make crossings` (docs/crossings.md), `make slow-ramp-fast` and `make
+noise-transient` (docs/resolution.md).
 
 ## Layout of the repository
 
@@ -162,14 +168,17 @@ from named runs), `make crossings` (docs/crossings.md) and `make slow-ramp-fast`
 - `model/`: the real-number SystemVerilog model, its Icarus harness and an example parameter
   file; `tools/model_bench.py` is the model bench (block sweeps, fit, model against
   transistors), `tools/curve.py` the fixed third-order curve and the trim.
-- `benches/`: plain ngspice decks, each a `[[bench]]` of `signoff/tareperiod.toml`.
+- `benches/`: plain ngspice decks, each a `[[bench]]` of `signoff/tareperiod.toml`, or of
+  `crossings/crossings.toml` (headroom) or `make noise-transient` (noise_tran).
 - `crossings/`: the crossing corners.
 - `tools/`: `period.py` (period measurement and the posts of the oscillating benches),
-  `noise_est.py` (the noise bench's estimate), `readout.py` (`make run`),
-  `pex_params.py` (tp_core's extraction for the benches), `rulemargins.py` (LU.b and the
-  wide-line metal spacing measured on the GDS), `layout_png.py`, `model_records.py` (the
-  model's long records), `datasheet_plots.py` and `datasheet_table.py` (the datasheet's
-  plots and table).
+  `noise_est.py` (the noise bench's estimate) and `noise_tran.py` (its transient check),
+  `readout.py` (`make run`), `pex_params.py` (tp_core's extraction for the benches),
+  `rulemargins.py` (LU.b and the wide-line metal spacing measured on the GDS),
+  `layout_png.py`, `model_records.py` (the model's long records), `curve.py` (the fixed curve,
+  the trim and its gains), `crossings_table.py` (docs/crossings.md's tables), and
+  `datasheet_plots.py`, `datasheet_table.py` and `datasheet_supply.py` (the datasheet's plots
+  and generated tables).
 - `tests/`: known-answer tests, their waveform cases in `tests/cases/` with their generator,
   and the planted faults in `tests/faults/`.
 - `signoff/`: `tareperiod.toml` (every row), `tp_core.toml` (the drawn core), the locked
