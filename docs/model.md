@@ -93,9 +93,9 @@ codes.
 
 ## Results
 
-Run: `make model-curve` on a clean clone of commit 4f774df, 2026-12-25 (the model bench at tt,
-slow and fast, three at a time on 8 cores, 5 to 6 minutes each; then the model from -40 to
-125 C). tp_core is its extraction; the other cells are schematic. Figures in the model's
+Run: `make model-curve` on the sources of commit 769549c, 2026-12-25 (the model bench at tt,
+slow and fast, three at a time on 8 cores beside other runs, about 20 minutes; then the model
+from -40 to 125 C). tp_core is its extraction; the other cells are schematic. Figures in the model's
 columns are the model's; the transistor columns are the same bench's whole-sensor runs.
 
 | Figure | tt | slow | fast | Limit |
@@ -107,7 +107,8 @@ columns are the model's; the transistor columns are the same bench's whole-senso
 | start-up at -40/27/125 C, transistors, us | 8.81 / 5.36 / 2.48 | 13.22 / 8.40 / 4.59 | 6.25 / 3.78 / 2.09 | |
 | model_start_err_pct | 2.27 | 0.46 | 3.95 | <= 10 % (project) |
 | supply current at -40/27/125 C, transistors, uA | 20.56 / 30.92 / 52.17 | 16.13 / 24.40 / 41.32 | 27.92 / 41.77 / 70.25 | |
-| model_idd_err_pct | 2.32 | 2.03 | 2.67 | <= 5 % (project) |
+| model_err_mid_pct (0 and 110 C) | 0.044 | 0.061 | 0.066 | <= 0.3 % (project) |
+| model_idd_err_pct | 0.74 | 0.56 | 0.99 | <= 5 % (project) |
 | trim_err_c (worst at 0 C) | 0.284 | 0.305 | 0.335 | <= 2 C |
 | untrim_err_c | 0.43 | 42.6 | 52.0 | reported |
 | shares at 27 C: main / delay / edge charge, % | 98.46 / 1.88 / -0.34 | 98.60 / 1.71 / -0.30 | 98.25 / 2.16 / -0.40 | |
@@ -118,7 +119,9 @@ The fits leave at most 0.012 % on I0, 0.025 % on the source and sink ratios, 0.0
 0.016 % on Ceff; the delay and edge-charge fits leave 1.9 % and 4.8 % of terms that are 3.6 %
 and 0.6 % of the period at most. The start-up terms fit worse (t_core to 9.7 %, the first
 trip's shortfall to 26 % at tt), which the start-up row's 10 % absorbs. The model's supply
-current reads 2 to 3 % high, most at 125 C.
+current reads within 1 % of the transistors' at every point; counted from the trip onward only,
+the edges' charge had read it 2 to 2.7 % high (docs/failures.md). The Vbe law's curve fit gives
+XIS 3.87 to 3.89 and EA 0.986 eV at the three corners, against the kit's 2.30 and 1.056 eV.
 
 The untrimmed error is the spread of a part that is not trimmed: against the nominal period at
 27 C, the slow and fast corners' R and Vbe put the reading 43 and 52 C off. The trim takes out
@@ -135,6 +138,8 @@ not committed); the datasheet plots it.
 
 Run: `make model-spread` on commit 76f2c75 (sources as f4f6e6c's), 2026-12-25: the model
 bench at tt over mismatch samples 1 to 10 (fixed seeds), each fitted and compared on its own.
+It predates the repair of the model's supply current (docs/failures.md), so its
+model_idd_err_pct is the earlier model's; it has not been run again since.
 
 | Figure | nominal | samples 1 to 10 | worst |
 |---|---|---|---|
