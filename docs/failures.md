@@ -304,3 +304,13 @@ the block benches named in each entry or from the sign-off run that the README n
     the first high phase output it as the supply current. Fix: the fit keeps IDD0 at zero or
     above (a fit through the origin where the free fit falls below), and the first high phase
     draws the enabled current IDDK I0 + IDD0.
+62. **The resolution estimate read 0.121 / 0.108 / 0.166 C (tt / slow / fast), against 0.087 /
+    0.081 / 0.125 C now.** Cause: tools/noise_est.py put the comparator's noise and S_vh + S_vl
+    through one kernel that peaks at 0 Hz, as if every crossing moved the count's end alone;
+    but a trip point ends one half-period and starts the next, so what moves both trip points
+    alike (the comparator's noise and offset, the thresholds' common part) cancels at low
+    frequency, and the thresholds count as vh - vl there. It also took the currents' mean as
+    half the sum of their spectra, which treats the two mirrors' own flicker as common. Fix:
+    kernels from the sum of the half-periods (docs/resolution.md), .noise of v(vh, vl) and of
+    the currents' sum, and known-answer tests with a Monte-Carlo of crossing sequences. The
+    three attempts at the resolution row were judged on the earlier figures.
