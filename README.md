@@ -184,5 +184,6 @@ noise-transient` (docs/resolution.md).
 - `signoff/`: `tareperiod.toml` (every row), `tp_core.toml` (the drawn core), the locked
   limits and `pending`.
 - `doc/design_review.rst`: the review record. `docs/`: the datasheet with its plots, design
-  failures, design targets, the model note, the crossings, the layout note with its picture,
-  and `attempts/`, the recorded attempts at rows still missed.
+  failures, design targets, the model note, the crossings, the drawn schematics, the
+  resolution estimate and its transient check, the layout note with its picture, and
+  `attempts/`, the recorded attempts at rows still missed.

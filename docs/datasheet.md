@@ -413,8 +413,12 @@ From the noise bench in the CI run. The estimate with the earlier kernel, which 
 comparator's flicker where it cancels, read 0.121 / 0.108 / 0.166 C. The stretch limit is met
 at tt and slow and missed at fast, where the count alone gives 0.089 C at the shortest period
 (0.89 us) and the currents' noise 0.066 C; three attempts at it are in docs/attempts
-(resolution-1.md to -3.md), judged on the earlier kernel's figures. The transient check against
-seeded noise at tt is in docs/resolution.md. At 4 periods the quantisation alone is 16 times
+(resolution-1.md to -3.md), judged on the earlier kernel's figures. A seeded transient-noise run at tt (`make
+noise-transient`, 30 conversions, docs/resolution.md) spread by 0.077 C 3 sigma (95 %: 0.061 to
+0.103 C) against the estimate's 0.079 C over the same band; with the comparator's noise alone
+at ten times its amplitude it spread by 0.197 C against an estimate of 0.342 C, so the
+comparator's term errs high, as its later stages filter what its first stage's roll-off lets
+through. At 4 periods the quantisation alone is 16 times
 larger, 0.35 C an LSB at tt and 27 C: a part trims from 64-period codes, and a 4-period code
 suits a fast warning only.
 
