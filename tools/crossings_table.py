@@ -5,9 +5,11 @@ from __future__ import annotations
 
 import argparse
 import math
-import re
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import period  # noqa: E402
 
 FIGURES = [
     ("loop", "pm_deg", ">= 55 deg", "{:.1f}"),
@@ -27,7 +29,6 @@ HEADROOM = [
     ("cmp_pair_vh_mv", "comparator pair at vh, mV"),
     ("cmp_pair_vl_mv", "comparator pair at vl, mV"),
 ]
-LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
 class TableError(Exception):
@@ -36,21 +37,10 @@ class TableError(Exception):
 
 def figures(run: Path) -> dict[str, float]:
     """'name = number' lines of a run's deck and post logs."""
-    out: dict[str, float] = {}
-    logs = [run / "run.log", run / "post.log"]
-    if not logs[0].is_file():
+    if not (run / "run.log").is_file():
         raise TableError(f"{run}: no run.log")
-    for log in logs:
-        if not log.is_file():
-            continue
-        for ln in log.read_text(errors="replace").splitlines():
-            m = LINE.match(ln)
-            if m:
-                try:
-                    out[m.group(1)] = float(m.group(2))
-                except ValueError:
-                    continue
-    return out
+    post = run / "post.log"
+    return {**period.log_figures(run / "run.log"), **(period.log_figures(post) if post.is_file() else {})}
 
 
 def value(spec: Path, bench: str, corner: str, name: str, form: str) -> str:

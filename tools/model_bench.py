@@ -416,16 +416,11 @@ def whole(work: Path, temp_c: float, t_model: float, ts_model: float,
     edges = [e for e in period.crossings(w.t, w["up"], vdd / 2) if e[0] >= EN_WHOLE]
     rises, _ = period.rising_periods(edges[1:] if edges and edges[0][1] > 0 else edges)
     idd = period.mean_over_periods(w.t, w["idd"], rises[-(TAIL + 1)], rises[-1])
-    t, i = np.array(w.t), np.array(w["idd"])
+    d = {"time": np.array(w.t), "idd": np.array(w["idd"])}
     tail = [tc for tc, _ in edges if rises[-(TAIL + 1)] <= tc < rises[-1]]
-    peak = float(np.max(i[(t >= rises[-(TAIL + 1)]) & (t <= rises[-1])]))
+    peak = float(np.max(d["idd"][(d["time"] >= rises[-(TAIL + 1)]) & (d["time"] <= rises[-1])]))
     # each edge's charge over the level 60 ns after it, from 10 ns before
-    qs = []
-    for tc in tail:
-        a, b = tc - 10e-9, tc + 60e-9
-        m = (t > a) & (t < b)
-        tg = np.concatenate(([a], t[m], [b]))
-        qs.append(float(np.trapezoid(np.interp(tg, t, i), tg)) - float(np.interp(b, t, i)) * (b - a))
+    qs = [integral(d, "idd", tc - 10e-9, tc + 60e-9) - at(d, "idd", tc + 60e-9) * 70e-9 for tc in tail]
     if not qs:
         raise BenchError(f"the whole sensor at {temp_c:g} C: no edge in its last periods")
     return steady, t_start, idd, peak, max(qs)

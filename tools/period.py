@@ -230,6 +230,19 @@ def i0_still(t: list[float], i0: list[float], t0: float, t1: float, mean: float)
                          f"{100 * swing / mean:.3g} % of its mean (a relaxing or unsettled core)")
 
 
+def log_figures(log: Path) -> dict[str, float]:
+    """Every 'name = number' line of a log, nan and inf included (the last of each)."""
+    found: dict[str, float] = {}
+    for ln in log.read_text(errors="replace").splitlines():
+        m = re.match(r"^\s*([A-Za-z_][\w]*)\s*=\s*(\S+)\s*$", ln)
+        if m:
+            try:
+                found[m.group(1)] = float(m.group(2))
+            except ValueError:
+                continue
+    return found
+
+
 def log_values(run_dir: Path, names: list[str]) -> dict[str, float]:
     """Values that the deck printed as 'name = value' in run.log (the last of each)."""
     log = run_dir / "run.log"
