@@ -38,12 +38,15 @@ in `signoff/pending`, which CI prints.
 ## Results
 
 From `.ci/run` (which calls `make test`, and so `signoff run` on `signoff/tp_core.toml` and on
-`signoff/tareperiod.toml`) on a clean clone of commit 3b702a3 with an empty HOME, 2026-12-25,
+`signoff/tareperiod.toml`) on a clean clone of commit aa67a64 with an empty HOME, 2026-12-26,
 on 8 cores. tp_core ended SIGNOFF PASS and tareperiod SIGNOFF OPEN: its spec check passed all 28
 items (the stretch rows gate nothing), and the only failing item was the listed-miss fault
-on the pending list. CI took 55 min 36 s, with two transient-noise runs of `make
-noise-transient` sharing the 8 cores; tareperiod's spec check took 38 min 24 s and its faults
-16 min 40 s. Against the clean-clone run before it (commit 0166086), the figures moved only
+on the pending list. CI took 45 min 11 s, over the 30 minutes it is meant to keep to:
+tareperiod's spec check took 28 min 39 s and its faults 15 min 56 s. The longest single run was
+the model bench at slow, 8 min 43 s. The unchanged ramp_slow deck at tt took 7 min 9 s here
+against 5 min 14 s in the run of commit 0166086, so most of the growth is this machine's speed.
+The clean-clone run of commit 3b702a3 (55 min 36 s, beside two transient-noise runs), which
+the datasheet's tables name, gave the same figures to the last printed digit. Against the clean-clone run before it (commit 0166086), the figures moved only
 where a repair reaches them: the resolution estimate (its crossing kernel), the model's supply
 current (its edge charge) and the new row model_mid_temps; the startup deck's step limit, now
 4 ns, left its figures as they were. Corners:
