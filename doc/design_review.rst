@@ -375,7 +375,20 @@ corners, other temperatures, waveforms), or by reading where marked.
        no-fill over its matched structures and single-cut vias in Q1's path.
      - Dummies, no-fill shapes, dummy npn rows and 2x2 vias when the layout is next drawn.
      - DRC, LVS, the layout's printed margins
-     - open: the layout is unchanged
+     - open: none of these is drawn
+   * - DR-32
+     - A
+     - In tp_opamp's layout the gate bar of MNen1 and MNen2, 0.63 um tall, ran 0.21 um under
+       their shared 1.1 um source strap over 1.43 um: M1.e asks 0.22 um beside a line wider
+       than 0.3 um (measured on the GDS). The kit's deck, which signoff runs, flags such a
+       space only where the line across it is narrow, and the rule-margin script checked it
+       the same way, so neither showed it.
+     - The bar 0.28 um tall, 0.56 um from the strap, with a stub to each gate contact; the
+       rule-margin script counts a space with a wide part on either side, and make test
+       stops on a negative margin.
+     - tests/test_rulemargins.py (two wide lines, the bar under the strap); make test's
+       rule-margin step
+     - met: least Metal1 space beside a wide line 0.26 um against 0.22 um (make test, RUNID)
    * - DR-31
      - C
      - The xschem leaves were device lists written by a generator, not schematics (read).

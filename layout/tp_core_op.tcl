@@ -216,8 +216,11 @@ rect metal1 10.25 25.0 12.25 25.4
 rect via1 11.9 25.05 12.2 25.35
 rect metal2 11.85 25.0 17.3 25.4
 rect via1 16.95 25.05 17.25 25.35
-rect metal1 16.9 25.0 17.3 28.23
-rect metal1 15.96 27.6 18.37 28.23
+rect metal1 16.9 25.0 17.3 27.88
+# bar under 0.3 um, stubs to the gate contacts: M1.e to the shared source strap
+rect metal1 15.96 27.6 18.37 27.88
+rect metal1 15.96 27.6 16.37 28.23
+rect metal1 17.96 27.6 18.37 28.23
 rect via1 11.15 27.6 11.45 27.9
 rect metal1 11.1 27.55 11.7 28.23
 

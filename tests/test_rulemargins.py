@@ -26,8 +26,8 @@ def tie(x1, y1, x2, y2):
             (CONT, (x1 + 0.1, y1 + 0.1, x1 + 0.26, y1 + 0.26))]
 
 
-def figures(capsys, path):
-    assert rulemargins.main([path]) == 0
+def figures(capsys, path, rc=0):
+    assert rulemargins.main([path]) == rc
     out = {}
     for line in capsys.readouterr().out.splitlines():
         if ' = ' in line:
@@ -48,12 +48,12 @@ def test_lu_b_known_distance(tmp_path, capsys):
 
 def test_lu_b_diagonal_and_nearest_tie(tmp_path, capsys):
     shapes = tie(0, 0, 1, 1) + tie(40, 0, 41, 1) + [(ACTIV, (20, 10, 21, 11))]
-    fig = figures(capsys, write(tmp_path / 'b.gds', shapes))
+    fig = figures(capsys, write(tmp_path / 'b.gds', shapes), rc=1)
     assert fig["lu_b_max_um"] == pytest.approx((19.5 ** 2 + 10 ** 2) ** 0.5, abs=0.01)
 
 
 def test_lu_b_over_limit_gives_negative_margin(tmp_path, capsys):
-    fig = figures(capsys, write(tmp_path / 'c.gds', tie(0, 0, 1, 1) + [(ACTIV, (24, 0, 25, 1))]))
+    fig = figures(capsys, write(tmp_path / 'c.gds', tie(0, 0, 1, 1) + [(ACTIV, (24, 0, 25, 1))]), rc=1)
     assert fig['lu_b_margin_um'] == pytest.approx(-4.0, abs=0.01)
 
 
@@ -76,6 +76,39 @@ def test_metal1_wide_space(tmp_path, capsys):
     shapes = [(M1, (0, 0, 5, 1)), (M1, (0, 1.3, 5, 1.5))]
     fig = figures(capsys, write(tmp_path / 'f.gds', shapes))
     assert fig['wide_space_margin_um'] == pytest.approx(0.30 - 0.22, abs=0.001)
+
+
+def test_two_wide_lines(tmp_path, capsys):
+    shapes = [(M1, (0, 0, 5, 1)), (M1, (0, 1.3, 5, 2.3))]
+    fig = figures(capsys, write(tmp_path / 'w.gds', shapes))
+    assert fig['wide_space_margin_um'] == pytest.approx(0.30 - 0.22, abs=0.001)
+
+
+def test_two_wide_lines_too_close_fail(tmp_path, capsys):
+    shapes = [(M1, (0, 0, 5, 1)), (M1, (0, 1.21, 5, 2.0))]
+    fig = figures(capsys, write(tmp_path / 'x.gds', shapes), rc=1)
+    assert fig['wide_space_margin_um'] == pytest.approx(0.21 - 0.22, abs=0.001)
+
+
+def test_wide_stub_on_narrow_strap(tmp_path, capsys):
+    # a gate bar 0.63 um tall under a 0.36 um strap with a 1.1 um riser, 0.21 um apart
+    shapes = [(M1, (0, 0, 2.41, 0.63)), (M1, (0.49, 0.84, 1.92, 1.2)), (M1, (0.64, 0.84, 1.74, 3))]
+    fig = figures(capsys, write(tmp_path / 'y.gds', shapes), rc=1)
+    assert fig['wide_space_margin_um'] == pytest.approx(0.21 - 0.22, abs=0.001)
+
+
+def test_wide_part_shorter_than_run_ignored(tmp_path, capsys):
+    # a 0.29 um line whose only wide part, a 0.6 um riser, faces a 0.29 um line
+    shapes = [(M1, (0, 0, 5, 0.29)), (M1, (0, 0.5, 5, 0.79)), (M1, (2, 0.79, 2.6, 3))]
+    assert rulemargins.main([write(tmp_path / 'z.gds', shapes)]) == 0
+    assert 'least space' not in capsys.readouterr().out
+
+
+def test_worst_pair_either_order(tmp_path, capsys):
+    near, far = [(M1, (0, 0, 5, 1)), (M1, (0, 1.25, 5, 2))], [(M1, (10, 0, 15, 1)), (M1, (10, 1.4, 15, 2))]
+    for name, shapes in (('o1.gds', near + far), ('o2.gds', far + near)):
+        fig = figures(capsys, write(tmp_path / name, shapes))
+        assert fig['wide_space_margin_um'] == pytest.approx(0.25 - 0.22, abs=0.001)
 
 
 def test_metal2_rule_and_short_run_ignored(tmp_path, capsys):

@@ -18,6 +18,7 @@ WIDE.update({n: (0.39, 1.0, 0.24) for n in (2, 3, 4, 5)})
 VERY_WIDE = (10.0, 10.0, 0.60)
 SEARCH = 2.0                                      # spaces looked for up to this distance
 GRID = 0.05                                       # LU.b sampling step
+EPS = 1e-6                                        # below the 1 nm grid
 
 
 class RuleError(Exception):
@@ -90,18 +91,33 @@ def lu_b(ly, top):
 
 # WIDE-LINE SPACING
 
+def projection(part, other):
+    """Length of part's projection onto other's line that falls within other."""
+    d = db.DVector(other.d()) / other.length()
+    ends = sorted(d.sprod(db.DVector(p - other.p1)) for p in (part.p1, part.p2))
+    return max(0.0, min(ends[1], other.length()) - max(ends[0], 0.0))
+
+
+def wide_run(edge, other, wide):
+    return max((projection(part, other) for part in (db.Edges([edge]) & wide).each()),
+               default=0.0)
+
+
+# The space check keeps its shielding; the wide part may be on either side of the space.
 def least_space(ly, metal, width, run):
     dbu = ly.dbu
     half = int(round(width / 2 / dbu))
     wide = metal.sized(-half).sized(half)
     if wide.is_empty():
         return None
-    pairs = metal.separation_check(wide, int(round(SEARCH / dbu)), whole_edges=False,
-                                   metrics=db.Region.Euclidian,
-                                   min_projection=int(round(run / dbu)) + 1)
+    pairs = metal.space_check(int(round(SEARCH / dbu)), False, db.Region.Euclidian, None,
+                              int(round(run / dbu)) + 1, None)
     best = math.inf
     for pair in pairs.each():
-        best = min(best, pair.distance() * dbu)
+        facing = max(wide_run(pair.first, pair.second, wide),
+                     wide_run(pair.second, pair.first, wide))
+        if facing * dbu > run:
+            best = min(best, pair.distance() * dbu)
     return best
 
 
@@ -132,11 +148,14 @@ def main(argv=None):
         return 1
 
     print(f'cell {top.name}')
+    broken = []
     if far is None:
         print('LU.b: no N+ active outside NWell')
     else:
         print(f'lu_b_max_um = {far:.3f}')
         print(f'lu_b_margin_um = {LU_B - far:.3f}')
+        if far > LU_B + EPS:
+            broken.append('LU.b')
 
     margins = []
     for n, width, run, rule, space in rows:
@@ -146,11 +165,15 @@ def main(argv=None):
         else:
             print(f'Metal{n} wider than {width} um, run over {run} um: least space {space:.3f} um (rule {rule})')
             margins.append(space - rule)
+            if space < rule - EPS:
+                broken.append(f'Metal{n} space beside a line wider than {width} um')
     if not margins:
         print('wide-line spacing: no wide line on Metal1 to Metal5')
     else:
         print(f'wide_space_margin_um = {min(margins):.3f}')
-    return 0
+    for rule in broken:
+        print(f'rulemargins: {rule} broken')
+    return 1 if broken else 0
 
 
 if __name__ == '__main__':

@@ -105,7 +105,7 @@ The same run: I0 0.999 / 0.528 / 2.260 uA and the period 2.874 / 6.816 / 0.936 u
 slow / fast (startup bench). The period is about 4 to 6 % longer than on the schematic core,
 because the drawn core's PTAT units are 1 um halves and the other blocks' copies are still
 2 um units (docs/layout.md). signoff/tp_core.toml gives tp_core's own figures: DRC and LVS
-pass, its area is 11,658 um2 and its wiring capacitance 464.9 fF, and loop_core (the core
+pass, its area is 11,658 um2 and its wiring capacitance 464.8 fF, and loop_core (the core
 alone with the rest of the sensor's load lumped on pg and pc) gives a phase margin of at least
 70.9 deg over the three corners. The planted faults are caught: core_enable_swapped (EN and ENB
 swapped on the core) turns startup_time from met to missed, and q2_unit_on_na (one Q2 unit
@@ -140,11 +140,11 @@ On a fresh machine, two commands:
 
 `make test` makes the xschem netlists, draws tp_core and takes its extraction (`make layout`),
 builds tp_ctrl for d_cosim, runs the known-answer tests (pytest), prints the layout's rule
-margins, runs `signoff run signoff/tp_core.toml` (tp_core's DRC, LVS, extraction, its loop_core
-row and its layout fault) and `signoff run signoff/tareperiod.toml` (every bench at every
-corner, the model bench, the flow bench and the planted faults), and prints `signoff/pending`.
-`make run` reads its code through the fixed curve against the nominal period, with no trim, and
-says so.
+margins and stops on a negative one, runs `signoff run signoff/tp_core.toml` (tp_core's DRC,
+LVS, extraction, its loop_core row and its layout fault) and `signoff run
+signoff/tareperiod.toml` (every bench at every corner, the model bench, the flow bench and the
+planted faults), and prints `signoff/pending`. `make run` reads its code through the fixed
+curve against the nominal period, with no trim, and says so.
 
 Outside CI: `make flow` (tp_ctrl through the flow, its slack and the bench on its netlist),
 `make model-curve` and `make model-spread` (the model's transfer curve at each corner, and the
@@ -177,7 +177,8 @@ noise-transient` (docs/resolution.md).
 - `tools/`: `period.py` (period measurement and the posts of the oscillating benches),
   `noise_est.py` (the noise bench's estimate) and `noise_tran.py` (its transient check),
   `readout.py` (`make run`), `pex_params.py` (tp_core's extraction for the benches),
-  `rulemargins.py` (LU.b and the wide-line metal spacing measured on the GDS),
+  `rulemargins.py` (LU.b and the wide-line metal spacing measured on the GDS, the space
+  between two wide lines among them, which the kit's deck does not flag),
   `layout_png.py`, `model_records.py` (the model's long records), `curve.py` (the fixed curve,
   the trim and its gains), `crossings_table.py` (docs/crossings.md's tables), and
   `datasheet_plots.py`, `datasheet_table.py` and `datasheet_supply.py` (the datasheet's plots

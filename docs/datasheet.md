@@ -370,7 +370,7 @@ simulates its extraction. From the CI run:
 | Figure | Value |
 |---|---|
 | tp_core area | 11,658 um2 (118.5 x 98.6 um) |
-| tp_core wiring capacitance (Magic, summed per net) | 464.9 fF; node B 61.8 fF, node A 116.1 fF |
+| tp_core wiring capacitance (Magic, summed per net) | 464.8 fF; node B 61.8 fF, node A 116.1 fF |
 | LU.b, largest distance to a substrate tie | 9.12 um (20 um allowed) |
 | Wide-line spacing, least margin | 0.040 um (Metal1) |
 
@@ -444,7 +444,9 @@ suits a fast warning only.
 - tp_ctrl's power on VDD_CORE is not estimated.
 - Self-heating (selft=0 on the npn13G2), package stress, ageing and ESD are not modelled; of
   the kit's latch-up rules only LU.b is measured, on tp_core. signoff's DRC of tp_core leaves
-  out the antenna and density rules.
+  out the antenna and density rules, and the kit's deck checks the space beside a wide Metal1
+  to Metal5 line only where the line across the space is narrow: the space between two wide
+  lines is measured by the project's own rule-margin script alone.
 - The crossing corners (`make crossings`, docs/crossings.md) run without mismatch samples, and
   the model bench runs at tt, slow and fast only, not at the skewed corners.
 - Planted faults: with tp_startup removed the core still starts through the opamp's start-up

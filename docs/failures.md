@@ -314,3 +314,14 @@ the block benches named in each entry or from the sign-off run that the README n
     kernels from the sum of the half-periods (docs/resolution.md), .noise of v(vh, vl) and of
     the currents' sum, and known-answer tests with a Monte-Carlo of crossing sequences. The
     three attempts at the resolution row were judged on the earlier figures.
+
+## Wide-line spacing
+
+63. **M1.e in tp_opamp's layout, unseen by DRC**: the gate bar of MNen1 and MNen2 (0.63 um
+    tall) ran 0.21 um under their shared source strap over 1.43 um, against 0.22 um. Cause: a
+    bar drawn over both gate contacts rose to the contacts' top edge under the strap; the
+    kit's deck and tools/rulemargins.py both check metal against its wide part with KLayout's
+    shielding, which flags a space beside a wide line only where the line across it is
+    narrow. Fix: the bar 0.28 um tall with a stub to each gate contact, and rulemargins.py
+    takes every space and counts those with a wide part on either side; make test stops on a
+    negative margin.

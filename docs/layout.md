@@ -66,7 +66,7 @@ commit 243609e; the per-net sums are taken from the extraction that the benches 
 | Figure | Value |
 |---|---|
 | Area (signoff, tp_core.area_um2) | 11,658 um2 (118.5 x 98.6 um) |
-| Wiring capacitance (signoff, tp_core.wiring_fF) | 464.9 fF |
+| Wiring capacitance (signoff, tp_core.wiring_fF) | 464.8 fF |
 | of which on node B (nb), R1's body share included | 61.8 fF |
 | node A (na), with 23 fF from na to nq along the array's buses | 116.1 fF |
 | pg / pc / og | 49.6 / 24.2 / 27.2 fF |
@@ -74,8 +74,15 @@ commit 243609e; the per-net sums are taken from the extraction that the benches 
 | Wide-line spacing, least margin (Metal1, 0.26 um against 0.22 um) | 0.040 um |
 
 The capacitances are Magic's (capacitance only, no wire resistance), summed over each net's
-coupling capacitors. tools/rulemargins.py measures the two rules on the GDS; the DRC verdict is
-signoff's, which runs the kit's whole KLayout deck.
+coupling capacitors.
+
+tools/rulemargins.py measures the two rules on the GDS, and `make test` stops where either
+margin is negative. The DRC verdict is otherwise signoff's, which runs the kit's whole KLayout
+deck. That deck's wide-line rules (M1.e, M1.f, M2.e to M5.f) check metal against the wide
+part of the same layer with KLayout's shielding, under which the wide line's own edge hides
+the space to another wide line; they flag a space only where the line across it is narrow. So
+rulemargins.py takes every space on the layer under 2 um whose run is over 1 um (10 um), and
+counts it where a wide part on either side faces the other line over that run.
 
 ## Extraction in the benches
 
