@@ -17,7 +17,7 @@ EXTBlock and nSD, which `layout/fix_res.py` adds to the GDS.
 ![tp_core](tp_core_layout.png)
 
 The picture is made by `make layout-png` (tools/layout_png.py) from the GDS of commit
-`243609e`.
+`038de74`.
 
 ## Floorplan
 
