@@ -44,6 +44,9 @@ Xcrep crep 0 cap_cmim w=36.5e-6 l=36.5e-6 m=1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* the transient op in 20 ns steps: in 100 ns steps it failed with the comparator at
+* its trip point on the extracted core
+optran 1 1 1 20n 10u 0
 op
 let vswing = v(vh) - v(vl)
 let i0_ua = 1e6 * i(vis)

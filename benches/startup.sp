@@ -9,6 +9,9 @@ Cosc  osc_lv 0 10f
 .include $ROOT/netlist/tareperiod.spice
 .control
 set num_threads=1
+* 1e15 ohm from every node: without it the step control lost a core npn at the power-down edge
+* of the enable fault at fast
+option rshunt=1e15
 save xdut.up @n.xdut.xcore.xr1.nr1[ibody]
 tran 2n 70u 0 4n uic
 let up = v(xdut.up)
