@@ -346,8 +346,9 @@ corners, other temperatures, waveforms), or by reading where marked.
        difference.
      - tests/test_noise_est.py known-answer tests; make noise-transient (docs/resolution.md)
      - met for the estimate: res_c 0.087 / 0.081 / 0.125 C at tt / slow / fast, from 0.121 /
-       0.108 / 0.166 C; the stretch row stays missed at fast, where the count alone gives
-       0.089 C (signoff/pending). The seeded transient at tt spread by 0.077 C against the
+       0.108 / 0.166 C, and 0.089 / 0.083 / 0.125 C with the bench's transient op in 20 ns
+       steps (clean-clone CI run of commit f28933c); the stretch row stays missed at fast,
+       where the count alone gives 0.089 C (signoff/pending). The seeded transient at tt spread by 0.077 C against the
        estimate's 0.079 C over its band (docs/resolution.md)
    * - DR-28
      - B
@@ -376,6 +377,13 @@ corners, other temperatures, waveforms), or by reading where marked.
      - Dummies, no-fill shapes, dummy npn rows and 2x2 vias when the layout is next drawn.
      - DRC, LVS, the layout's printed margins
      - open: none of these is drawn
+   * - DR-31
+     - C
+     - The xschem leaves were device lists written by a generator, not schematics (read).
+     - Each leaf drawn by hand as its circuit; the generator and its tables retired.
+     - plain diff of each leaf's netlist against the generated one, and netgen
+       (docs/schematics.md)
+     - met: one header line differs in each of the seven; netgen matches all seven
    * - DR-32
      - A
      - In tp_opamp's layout the gate bar of MNen1 and MNen2, 0.63 um tall, ran 0.21 um under
@@ -388,11 +396,5 @@ corners, other temperatures, waveforms), or by reading where marked.
        stops on a negative margin.
      - tests/test_rulemargins.py (two wide lines, the bar under the strap); make test's
        rule-margin step
-     - met: least Metal1 space beside a wide line 0.26 um against 0.22 um (make test, RUNID)
-   * - DR-31
-     - C
-     - The xschem leaves were device lists written by a generator, not schematics (read).
-     - Each leaf drawn by hand as its circuit; the generator and its tables retired.
-     - plain diff of each leaf's netlist against the generated one, and netgen
-       (docs/schematics.md)
-     - met: one header line differs in each of the seven; netgen matches all seven
+     - met: least Metal1 space beside a wide line 0.26 um against 0.22 um (make test in the
+       clean-clone CI run of commit f28933c); tp_core's DRC and LVS pass there

@@ -38,21 +38,26 @@ in `signoff/pending`, which CI prints.
 ## Results
 
 From `.ci/run` (which calls `make test`, and so `signoff run` on `signoff/tp_core.toml` and on
-`signoff/tareperiod.toml`) on a clean clone of commit aa67a64 with an empty HOME, 2026-12-26,
-on 8 cores. tp_core ended SIGNOFF PASS and tareperiod SIGNOFF OPEN: its spec check passed all 28
-items (the stretch rows gate nothing), and the only failing item was the listed-miss fault
-on the pending list. CI took 45 min 11 s, over the 30 minutes it is meant to keep to:
-tareperiod's spec check took 28 min 39 s and its faults 15 min 56 s. The longest single run was
-the model bench at slow, 8 min 43 s. The unchanged ramp_slow deck at tt took 7 min 9 s here
-against 5 min 14 s in the run of commit 0166086, so most of the growth is this machine's speed.
-The clean-clone run of commit 3b702a3 (55 min 36 s, beside two transient-noise runs), which
-the datasheet's tables name, gave the same figures to the last printed digit. Against the clean-clone run before it (commit 0166086), the figures moved only
-where a repair reaches them: the resolution estimate (its crossing kernel), the model's supply
-current (its edge charge) and the new row model_mid_temps; the startup deck's step limit, now
-4 ns, left its figures as they were. Corners:
-tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, wcs), fast (ff, 3.6 V, 125 C, bcs). Mismatch rows use
-fixed seeds and give the worst sample. Rows marked stretch gate nothing; rows marked project
-are the project's own.
+`signoff/tareperiod.toml`) on a clean clone of commit f28933c with an empty HOME, 2026-12-27, on
+8 cores. tp_core ended SIGNOFF PASS and tareperiod SIGNOFF OPEN: its spec check passed all 28
+items (the stretch rows gate nothing), and the only failing item was the listed-miss fault on
+the pending list. CI took 78 min 10 s, over the 30 minutes it is meant to keep to: tareperiod's
+spec check took 50 min 23 s and its faults 26 min 53 s. The longest single runs were the model
+bench at slow and at fast, 14 min 14 s each, and the unchanged ramp_slow deck at tt, 12 min 56
+s, against 7 min 9 s in the clean-clone run of commit aa67a64, so most of the growth is this
+machine's speed; the startup deck's 1e15 ohm node shunts cost nothing (ngspice on that run's
+deck at tt took 145 s with them and 146 s without, the two side by side). Against that run of
+aa67a64, the figures moved where the sources changed: tp_core's wiring capacitance (the MNen
+gate bar), the resolution estimate (the noise bench's transient op in finer steps, 0.0874 /
+0.0814 C before at tt / slow), the loop's phase margin and unity-gain frequency at tt and fast,
+and supply_shift, switch_break_before_make and model_mid_temps in their last digit. The loop's
+figures moved most, from 79.5 / 75.1 deg at tt / fast, and tp_core as drawn in commit 024b63e,
+with everything else as now, still gives 79.46 / 75.07 deg (signoff sim of the loop bench): the
+bench's operating point is the end of a transient, and between the two extractions, whose node
+voltages there agree to within 1.3 mV, its gain Tv at 10 Hz differs by 15 %. Corners: tt (3.3 V,
+27 C), slow (ss, 3.0 V, -40 C, wcs), fast (ff, 3.6 V, 125 C, bcs). Mismatch rows use fixed seeds
+and give the worst sample. Rows marked stretch gate nothing; rows marked project are the
+project's own.
 
 The column "Basis" says what was simulated. **extracted core**: tp_core's Magic extraction
 (devices and wiring capacitance) with the other blocks' xschem netlists and their schematic
@@ -70,15 +75,15 @@ the flow's static timing at the kit's slow and fast Liberty corners and its rout
 | startup_time_mismatch_slow (project, 20 samples at 3.0 V and 20 at 3.6 V) | startup.t_start_us | <= 20 us | - | 14.06 (3.0 V, sample 4); 12.94 (3.6 V, sample 4) | - | extracted core | met |
 | startup_low_current (project, I0 30 % low, 3.6 V) | lowi0.t_start_us | <= 20 us | - | 16.84 (I0 0.369 uA) | - | extracted core | met |
 | period_spread (project, printed) | startup.period_us, sigma/mean of 30 samples | - | 1.62 % | - | - | extracted core | printed |
-| loop_phase_margin | loop.pm_deg | >= 55 deg | 79.5 | 83.0 | 75.1 | extracted core | met |
+| loop_phase_margin | loop.pm_deg | >= 55 deg | 78.2 | 83.0 | 73.3 | extracted core | met |
 | loop_phase_margin_mismatch_tt (project, 30 samples) | loop.pm_deg | >= 55 deg | 78.2 (sample 22) | - | - | extracted core | met |
 | loop_phase_margin_mismatch_corners (project, 10 samples each) | loop.pm_deg | >= 55 deg | - | 82.3 (sample 6) | 73.5 (sample 4) | extracted core | met |
-| (loop UGF, printed) | loop.ugf_mhz | - | 0.66 | 0.52 | 0.81 | extracted core | - |
+| (loop UGF, printed) | loop.ugf_mhz | - | 0.77 | 0.52 | 0.90 | extracted core | - |
 | loop_core_phase_margin (project, signoff/tp_core.toml) | loop_core.pm_deg | >= 55 deg | 78.6 | 82.2 | 70.9 | extracted core | met |
 | (loop_core UGF, printed) | loop_core.ugf_mhz | - | 0.69 | 0.53 | 1.02 | extracted core | - |
 | supply_current_on | supply.idd_on_ua | <= 60 uA, tt | 30.9 | - | - | extracted core | met |
 | supply_current_off | supply.idd_off_ua | <= 1 uA, fast | - | - | 0.0074 | extracted core | met |
-| supply_shift | psr.shift_c | <= 0.5 C | 0.043 | 0.023 | 0.082 | extracted core | met |
+| supply_shift | psr.shift_c | <= 0.5 C | 0.044 | 0.023 | 0.081 | extracted core | met |
 | conversion_typical | conv4.code_err_lsb | <= 1 LSB, tt | 0.13 (code 368) | - | - | extracted core | met |
 | conversion_corners | conv4.code_err_lsb | <= 1 LSB | 0.13 | 0.50 | 0.16 | extracted core | met |
 | logic_bench | logic.failures | 0 | 0 of 329 cases | - | - | RTL | met |
@@ -88,16 +93,16 @@ the flow's static timing at the kit's slow and fast Liberty corners and its rout
 | slow_ramp_start_time (project, 1 ms ramp) | ramp_slow.t_ramp_us | <= 20 us | 6.04 | 15.83 | 2.25 (make slow-ramp-fast) | extracted core | met |
 | vdd_first_enable (project) | ramp.en_vddfirst_v | <= 0.5 V | 0.14 | 0.16 | 0.45 | extracted core | met |
 | vdd_first_current (project) | ramp.idd_vddfirst_ua | <= 1 uA | 0.0002 | 0.0008 | 0.0076 | extracted core | met |
-| switch_break_before_make (project) | switches.gap_ns | >= 0 ns | 0.07 | 0.11 | 0.043 | extracted core | met |
+| switch_break_before_make (project) | switches.gap_ns | >= 0 ns | 0.07 | 0.12 | 0.042 | extracted core | met |
 | trimmed_error | model.trim_err_c | <= 2 C | 0.284 | 0.305 | 0.335 | model | met |
 | model_vs_transistors | model.model_err_pct | <= 0.3 % | 0.073 | 0.048 | 0.115 | model against extracted core | met |
 | model_startup (project) | model.model_start_err_pct | <= 10 % | 2.27 | 0.46 | 3.94 | model against extracted core | met |
-| model_mid_temps (project, 0 and 110 C) | model.model_err_mid_pct | <= 0.3 % | 0.044 | 0.061 | 0.066 | model against extracted core | met |
+| model_mid_temps (project, 0 and 110 C) | model.model_err_mid_pct | <= 0.3 % | 0.044 | 0.062 | 0.066 | model against extracted core | met |
 | model_supply (project) | model.model_idd_err_pct | <= 5 % | 0.74 | 0.56 | 0.99 | model against extracted core | met |
 | flow_setup_slack | flow.setup_slack_ns | >= 0 ns | 4.63 (worst of the flow's slow and fast, 5 % derate) | - | - | routed layout | met |
 | flow_hold_slack | flow.hold_slack_ns | >= 0 ns | 0.105 (worst of slow and fast, 5 % derate) | - | - | routed layout | met |
 | flow_violations | flow.violations | 0 | 0 | - | - | routed layout | met |
-| resolution (stretch, estimate) | noise.res_c | <= 0.1 C | 0.087 | 0.081 | 0.125 | extracted core | missed at fast; three attempts recorded |
+| resolution (stretch, estimate) | noise.res_c | <= 0.1 C | 0.089 | 0.083 | 0.125 | extracted core | missed at fast; three attempts recorded |
 | startup_time_stretch (stretch) | startup.t_start_us | <= 5 us | 5.36 | 13.22 | 2.09 | extracted core | missed at tt and slow; three attempts recorded |
 | untrimmed_spread (stretch, reported) | model.untrim_err_c | none | 0.43 | 42.6 | 52.0 | model | reported |
 

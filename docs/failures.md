@@ -305,12 +305,12 @@ the block benches named in each entry or from the sign-off run that the README n
     above (a fit through the origin where the free fit falls below), and the first high phase
     draws the enabled current IDDK I0 + IDD0.
 62. **The resolution estimate read 0.121 / 0.108 / 0.166 C (tt / slow / fast), against 0.087 /
-    0.081 / 0.125 C now.** Cause: tools/noise_est.py put the comparator's noise and S_vh + S_vl
-    through one kernel that peaks at 0 Hz, as if every crossing moved the count's end alone;
-    but a trip point ends one half-period and starts the next, so what moves both trip points
-    alike (the comparator's noise and offset, the thresholds' common part) cancels at low
-    frequency, and the thresholds count as vh - vl there. It also took the currents' mean as
-    half the sum of their spectra, which treats the two mirrors' own flicker as common. Fix:
+    0.081 / 0.125 C after the fix.** Cause: tools/noise_est.py put the comparator's noise and
+    S_vh + S_vl through one kernel that peaks at 0 Hz, as if every crossing moved the count's
+    end alone; but a trip point ends one half-period and starts the next, so what moves both
+    trip points alike (the comparator's noise and offset, the thresholds' common part) cancels
+    at low frequency, and the thresholds count as vh - vl there. It also took the currents' mean
+    as half the sum of their spectra, which treats the two mirrors' own flicker as common. Fix:
     kernels from the sum of the half-periods (docs/resolution.md), .noise of v(vh, vl) and of
     the currents' sum, and known-answer tests with a Monte-Carlo of crossing sequences. The
     three attempts at the resolution row were judged on the earlier figures.
@@ -325,3 +325,20 @@ the block benches named in each entry or from the sign-off run that the README n
     narrow. Fix: the bar 0.28 um tall with a stub to each gate contact, and rulemargins.py
     takes every space and counts those with a wide part on either side; make test stops on a
     negative margin.
+
+## Numerics of the startup and noise benches
+
+64. **The enable fault's startup run stopped at fast** (timestep too small at a Q2 unit, 10 ns
+    into the core's power-down edge), so core_enable_swapped gave no value there and CI failed,
+    after the change above had moved ENB's wiring capacitance by 0.2 fF. Cause: ngspice's step
+    control at that edge, not the circuit: the waveforms are smooth up to the stop, and a 1 ns
+    step limit also passed it. Fix: the startup bench gives every node 1e15 ohm to ground; the
+    unfaulted run at fast keeps every up crossing within 0.1 ns of the run without it.
+65. **The noise bench's operating points failed at tt on the same extraction**: gmin and source
+    stepping fail on every op of this bench, and the transient op that ngspice falls back to
+    failed in its default 100 ns steps (also in 50 ns) with the comparator at its trip point.
+    Fix: the transient op in 20 ns steps. Its end state is the operating point, and a few
+    weakly driven nodes (the opamp clamp's gate node k1, the comparator's inner nodes) are still
+    moving at its end: the finer steps moved the estimate from 0.0814 to 0.0829 C at slow, and
+    left fast at 0.1247 C.
+

@@ -65,6 +65,12 @@ three commits.
 | resolution (res_c), stretch limit 0.1 | 0.0874 | 0.0814 | 0.1247 |
 | before: res_c with the old kernels | 0.1215 | 0.1075 | 0.1663 |
 
+The clean-clone CI run of commit f28933c, whose noise bench takes its transient op in 20 ns
+steps, gives res_c 0.0887 / 0.0829 / 0.1247 and the currents' term 0.0723 / 0.0741 / 0.0659 at
+tt / slow / fast; the thresholds' and the comparator's terms move by less than 0.0006. The
+operating point is the end of that transient, where a few weakly driven nodes are still moving
+(Design failures, entry 65).
+
 The comparator's term halves: its flicker (11 uV/rtHz at 10 Hz at fast) cancels within each
 period and only what lies near odd multiples of 1/T counts. What is left is mostly its first
 stage's white noise: at tt, 40 % of the term's variance lies above 100 MHz, where the first
