@@ -348,8 +348,8 @@ corners, other temperatures, waveforms), or by reading where marked.
      - met for the estimate: res_c 0.087 / 0.081 / 0.125 C at tt / slow / fast, from 0.121 /
        0.108 / 0.166 C, and 0.089 / 0.083 / 0.125 C with the bench's transient op in 20 ns
        steps (clean-clone CI run of commit f28933c); the stretch row stays missed at fast,
-       where the count alone gives 0.089 C (signoff/pending). The seeded transient at tt spread by 0.077 C against the
-       estimate's 0.079 C over its band (docs/resolution.md)
+       where the count alone gives 0.089 C (signoff/pending). The seeded transient at tt
+       spread by 0.077 C against the estimate's 0.079 C over its band (docs/resolution.md)
    * - DR-28
      - B
      - The datasheet gave the supply current at 27 C only and left out the edges' charge, the

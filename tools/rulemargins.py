@@ -171,8 +171,8 @@ def main(argv=None):
         print('wide-line spacing: no wide line on Metal1 to Metal5')
     else:
         print(f'wide_space_margin_um = {min(margins):.3f}')
-    for rule in broken:
-        print(f'rulemargins: {rule} broken')
+    for what in broken:
+        print(f'rulemargins: {what} broken')
     return 1 if broken else 0
 
 

@@ -60,8 +60,8 @@ blocks' PTAT copies should be drawn as the same 1 um fingers when they are laid 
 ## Figures
 
 From `signoff run signoff/tp_core.toml` and the rule-margin step of `make test` in the
-clean-clone CI run of commit f28933c; the per-net sums are taken from the extraction that the benches simulate
-(build/layout/tp_core_pex.spice of the same run):
+clean-clone CI run of commit f28933c; the per-net sums are taken from the extraction that the
+benches simulate (build/layout/tp_core_pex.spice of the same run):
 
 | Figure | Value |
 |---|---|
